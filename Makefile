@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# Makefile  Set-up, tests, benches and sign-off of beilna
+# ---------------------------------------------------------------------------
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH   ?= sparam
+CORNER  ?= tt
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all setup test signoff bench margins plots clean
+
+all: test signoff
+
+# ===========================================================================
+# Set-up
+# ===========================================================================
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	@command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ] && \
+	  { dpkg -s python3-venv >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq python3-venv; }; } || true
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# ===========================================================================
+# Tests and sign-off
+# ===========================================================================
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ===========================================================================
+# While designing
+# ===========================================================================
+
+bench: setup
+	signoff sim signoff/beilna.toml $(BENCH) --corner $(CORNER)
+
+margins: setup
+	signoff sim signoff/beilna.toml margins --corner ss_cold --schematic
+
+plots: setup
+	$(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/beilna.toml sparam --corner tt
+	PYTHONPATH=. $(PYTHON) doc/plots/plot_sparam.py build/signoff/beilna.sim.sparam/spec/sparam/tt doc/plots/sparam_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+beilna follower_step: small step through the Ld tank into the follower
+* ---------------------------------------------------------------------------
+* follower_step.spice  QFG follower loop overshoot on the core's own bias
+* ---------------------------------------------------------------------------
+* The tank rings at 2.14 GHz, so node c is divided by the drain's change at
+* the same instant and the overshoot is taken on that ratio.
+
+.include netlists/beilna.spice
+
+Vsupply  vsupply  0        dc {vdd}
+Lbond    vsupply  bond     1n
+Rbond    bond     VDD      0.5
+Iref     0        IBIAS    dc 50u
+Rref     IBIAS    0        1meg
+Vgain    gain_src 0        dc {vdd}
+Rgain    gain_src GAIN_HI  100
+
+Xsupply  VDD vdd_chip vdd_rf dump 0 supply
+Xcore    gate src drain dump out steer IBIAS vdd_rf vdd_chip 0 beilna_core
+Xgain    GAIN_HI steer vdd_rf 0 gain_drv
+Xinput   RFIN gate src 0 input_match
+Rsource  RFIN     0        50
+
+* 10 mV step with a 20 ps edge at the tank top
+Vstep    tank_top vdd_rf   dc 0 pwl(0 0 1n 0 1.02n 10m)
+Xtank    tank_top drain 0 drain_tank
+
+* 50 ohm load through a 1 nF bench block
+Cblock   out      load     1n
+Rload    load     0        50
+
+.control
+tran 1p 3n 0 1p
+meas tran drain_before find v(drain) at=0.99n
+meas tran out_before find v(out) at=0.99n
+let drain_change = v(drain) - drain_before
+let out_change = v(out) - out_before
+meas tran drain_least min drain_change from=1.02n to=3n
+if drain_least > 3m
+  let ratio = out_change/drain_change
+  meas tran ratio_peak max ratio from=1.02n to=3n
+  meas tran ratio_reference find ratio at=1.22n
+  let overshoot_pct = 100*(ratio_peak/ratio_reference - 1)
+  print ratio_reference overshoot_pct
+else
+  echo "drain change fell under 3 mV, so no ratio is taken"
+end
+.endc
+
+.end

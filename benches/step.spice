@@ -1,0 +1,26 @@
+beilna step: gain step at 2.14 GHz between the two modes
+* ---------------------------------------------------------------------------
+* step.spice  High-gain less low-gain response at 2.14 GHz
+* ---------------------------------------------------------------------------
+
+.param gain_hi=1 gain_flip=1
+.include benches/fixture.spice
+
+Vsupply  vsupply  0        dc {vdd}
+Vin      RFIN     0        dc 0 ac 1 portnum 1 z0 50
+Vout     RFOUT    0        dc 0 ac 0 portnum 2 z0 50
+
+.control
+ac lin 1 2.14e9 2.14e9
+let gain_hg = db(2*v(RFOUT))
+
+alterparam gain_hi=0
+reset
+ac lin 1 2.14e9 2.14e9
+let gain_lg = db(2*v(RFOUT))
+
+let step_db = ac1.gain_hg - gain_lg
+print ac1.gain_hg gain_lg step_db
+.endc
+
+.end

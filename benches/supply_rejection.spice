@@ -1,0 +1,41 @@
+beilna supply: supply rejection and decap peaking
+* ---------------------------------------------------------------------------
+* supply_rejection.spice  Supply tone to output, and decap peaking
+* ---------------------------------------------------------------------------
+
+.param gain_hi=1 gain_flip=1
+.include benches/fixture.spice
+
+Vsupply  vsupply  0        dc {vdd} ac 1
+Rsource  RFIN     0        50
+Rload    RFOUT    0        50
+
+.control
+
+* high gain
+ac dec 100 10e6 10e9
+let rejection_hg = -db(v(RFOUT))
+let onchip_db = db(v(xdut.vdd_chip))
+meas ac rejection_hg_db find rejection_hg at=2.14e9
+meas ac onchip_low find onchip_db at=10e6
+meas ac onchip_peak max onchip_db from=10e6 to=10e9
+let peaking_db = onchip_peak - onchip_low
+print peaking_db rejection_hg_db
+set rejection_hg_value = "$&rejection_hg_db"
+
+* low gain
+alterparam gain_hi=0
+reset
+ac dec 100 10e6 10e9
+let rejection_lg = -db(v(RFOUT))
+meas ac rejection_lg_db find rejection_lg at=2.14e9
+
+let rejection_hg_db = $rejection_hg_value
+let rejection_db = rejection_hg_db
+if rejection_lg_db < rejection_hg_db
+  let rejection_db = rejection_lg_db
+end
+print rejection_lg_db rejection_db
+.endc
+
+.end

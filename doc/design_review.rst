@@ -1,0 +1,105 @@
+=====================================
+beilna design review of the plan
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reviewers who had no part
+in it, working from the requirements and the plan alone. The table below
+keeps each finding, its severity, the change it caused and the test or run
+that covers it. Findings 9 and 10 came from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - The follower with a PMOS diode load and two stacked reference diodes
+       needs about 1.37 V at tt and 1.5 V at ss_cold, so Mbuf2 leaves
+       saturation and I_b2 collapses.
+     - high
+     - R_L is an rppd and the cascode reference mirror is in its
+       low-voltage form, with node c at V_d near 0.26 V. Headroom is closed
+       at ss_cold with short devices.
+     - margins bench at ss_cold (doc/notes/05-headroom-ss-cold.rst); rows
+       s21, s22 and function at ss_cold
+   * - 2
+     - The planned decap (158 pF, C_bulk = 4 C_hf) peaks 3.8 dB with the
+       bond wire, 4.7 dB at the worst passive corner.
+     - high
+     - A series rppd of about 2 ohm ahead of 200 pF, a third of it behind
+       R_d, damps the resonance.
+     - rows decap_peaking and supply_rejection, every corner (supply bench)
+   * - 3
+     - VDD_chip reaches RFOUT through Ld, the cascode gate and R_L at up to
+       +1.6 dB, which leaves 15 to 18 dB of rejection.
+     - high
+     - Cd returns to VDD_rf, and a second RC section (Rf, C_f) feeds Ld, Cd,
+       the cascode gate and R_L.
+     - row supply_rejection, every corner, worst of both modes
+   * - 4
+     - Driving qfg_follower alone through Cc1 into 50 ohm decays to 0 V, so
+       overshoot against the final value is undefined, and a bench I_b1
+       hides finding 1.
+     - medium
+     - follower_step runs on beilna_core with its own bias, steps the tank
+       top by 10 mV with a 20 ps edge and loads node c with 50 ohm through
+       1 nF.
+     - row follower_stability, every corner
+   * - 5
+     - scikit-rf loads a Touchstone file cut at a line boundary, and
+       np.interp holds its last point.
+     - medium
+     - The measurement code demands the deck's exact grid and never
+       interpolates.
+     - tests/test_touchstone.py: cut rows, cut mid-line, header only
+   * - 6
+     - Sizing the follower from equation 9 gives Z_out near 26 ohm and S22
+       of -9.1 dB at ff_cold.
+     - medium
+     - Sized from equation 8 with g_m2, g_mb and C_gs kept.
+     - rows s22 and s22_lg, every corner
+   * - 7
+     - In low gain M2b dumps 3 mA of RF current into VDD_chip and moves the
+       step by up to 1.2 dB.
+     - medium
+     - M2b's drain has its own dump node (R_dump from VDD_chip, C_dump to
+       VSS).
+     - rows gain_step, gain_step_mismatch and function_step
+   * - 8
+     - The cascode headroom condition was written as
+       V_gs(M1) + V_dsat(M2a) <= VDD.
+     - low
+     - It is VDD_rf - V_gs(M2a) >= V_dsat(M1) + 0.1 V.
+     - margins bench at ss_cold (M1 margin)
+   * - 9
+     - The noise figure had no reference temperature. With the source
+       resistor at 85 C, total noise over the source's own noise divides by
+       a source 1.235 times noisier, so an amplifier of 4.8 dB would read
+       4.2 dB at ss_hot.
+     - high
+     - The noise bench takes the source resistor's own noise out of the
+       total and refers the rest to 4kT0Rs at 290 K.
+     - rows nf and nf_reference (a matched 6 dB pad at the corner's
+       temperature must read 1 + 7 T/290 within 0.02 dB), every corner
+   * - 10
+     - The drain rings at 2.14 GHz against its own capacitance, so a
+       reference taken 0.2 ns after the edge sits near the ring's first
+       peak, and a follower with 40 percent overshoot would read 4 percent.
+     - medium
+     - follower_step divides node c's change by the drain's change at the
+       same instant and takes peak and reference on that ratio.
+     - row follower_stability, every corner
+
+2. Run-time estimate
+====================
+
+The budget reviewer estimated about 200 bench runs per sign-off, most of them
+the 120 mismatch samples of the step bench, from assumed step costs. The
+measured CI time is given in the README.

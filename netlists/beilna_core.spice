@@ -1,0 +1,21 @@
+* ---------------------------------------------------------------------------
+* beilna_core.spice  Drawn core: cascode, steering pair, mirrors, follower
+* ---------------------------------------------------------------------------
+
+.include lna_stage.spice
+.include bias_mirror.spice
+.include qfg_follower.spice
+
+.subckt beilna_core gate src drain dump out steer ibias vdd_rf vdd_chip vss
+
+Xstage    gate src drain dump ibias vdd_rf steer vss lna_stage
+Xbias     ibias ib1 vcasc vdd_chip vss bias_mirror
+Xfollower drain out ib1 vcasc vdd_rf vss qfg_follower
+
+* estimated wire loads
+Cw_gate   gate  vss 20f
+Cw_drain  drain vss 30f
+Cw_out    out   vss 30f
+Cw_src    src   vss 15f
+
+.ends beilna_core

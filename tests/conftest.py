@@ -1,0 +1,11 @@
+# ---------------------------------------------------------------------------
+# conftest.py  Import paths for the measurement tests
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+TESTS = Path(__file__).resolve().parent
+
+for folder in (TESTS.parent, TESTS / "cases"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
