@@ -1,21 +1,10 @@
 # ---------------------------------------------------------------------------
 # post_iip3.py  Two-tone IIP3 from the output waveform
 # ---------------------------------------------------------------------------
-import argparse
-import os
 import sys
-from pathlib import Path
 
+from beilna_meas.command import Parser, run, run_folder
 from beilna_meas.spectrum import read_waveform, two_tone
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def parse(argv):
@@ -33,11 +22,7 @@ def parse(argv):
 
 def measure(arguments):
     """Return every (name, value) row, or raise before any is printed."""
-    directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise UsageError("no directory: give --dir or set SIGNOFF_DIR")
-
-    path = Path(directory) / arguments.file
+    path = run_folder(arguments) / arguments.file
     waveform = read_waveform(path, arguments.start, arguments.stop)
     try:
         result = two_tone(waveform, arguments.tone1, arguments.tone2, arguments.pin_dbm)
@@ -47,14 +32,7 @@ def measure(arguments):
 
 
 def main(argv=None):
-    try:
-        rows = measure(parse(argv))
-    except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"post_iip3: error: {message}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{name} = {value:.6f}" for name, value in rows))
-    return 0
+    return run("post_iip3", parse, measure, argv)
 
 
 if __name__ == "__main__":

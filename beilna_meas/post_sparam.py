@@ -1,25 +1,13 @@
 # ---------------------------------------------------------------------------
 # post_sparam.py  S-parameter figures of both gain modes
 # ---------------------------------------------------------------------------
-import argparse
-import math
-import os
 import sys
-from pathlib import Path
 
+from beilna_meas.command import Parser, run, run_folder
 from beilna_meas.sparam import figures
 from beilna_meas.touchstone import read_touchstone
 
 MODES = ("hg", "lg")
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
 
 
 def parse(argv):
@@ -34,13 +22,11 @@ def parse(argv):
 
 def measure(arguments):
     """Return every (name, value) row, or raise before any is printed."""
-    directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise UsageError("no directory: give --dir or set SIGNOFF_DIR")
+    directory = run_folder(arguments)
 
     results = {}
     for mode in MODES:
-        path = Path(directory) / f"{mode}.s2p"
+        path = directory / f"{mode}.s2p"
         network = read_touchstone(path, arguments.start, arguments.stop, arguments.points)
         try:
             results[mode] = figures(network.f, network.s)
@@ -52,21 +38,11 @@ def measure(arguments):
                         ("s22_db", "s22_{}_db"), ("k_min", "k_{}_min")):
         for mode in MODES:
             rows.append((name.format(mode), getattr(results[mode], field)))
-    for name, value in rows:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is {value}, not a finite number")
     return rows
 
 
 def main(argv=None):
-    try:
-        rows = measure(parse(argv))
-    except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"post_sparam: error: {message}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{name} = {value:.6f}" for name, value in rows))
-    return 0
+    return run("post_sparam", parse, measure, argv)
 
 
 if __name__ == "__main__":

@@ -39,7 +39,6 @@ let node_c = v(xdut.out)
 let node_d = v(xdut.xcore.xfollower.node_d)
 
 print margin_m1 margin_m2a margin_mbuf2 margin_mbuf1 margin_mref2 margin_mref1 margin_m6 margin_m7
-print @n.xdut.xcore.xbias.xm7.nsg13_lv_pmos[vds] @n.xdut.xcore.xbias.xm7.nsg13_lv_pmos[vdss] v(xdut.xcore.vcasc) v(xdut.vdd_chip)
 print drop_rs_mv drop_rf_mv drop_ld_mv node_c node_d
 .endc
 

@@ -15,10 +15,11 @@ Cause
 
 Fix
   M2a and M2b were widened to 72 and 216 um. The PMOS mirror was widened
-  eight times at L = 0.5 um, Mbuf2, Mref2 and Mcb were doubled to lower
+  ten times at L = 0.5 um, Mbuf2, Mref2 and Mcb were doubled to lower
   Mref2's Vgs, and Mbuf1 with Mref1 were doubled to lower their V_dsat. Rcb
-  sets V_d near 0.26 V. The margins below come from the same run after the
-  fix.
+  sets V_d near 0.26 V. The margins below come from the same run on the
+  netlists as committed, after the follower current was raised for IIP3
+  (note 07).
 
 .. list-table::
    :header-rows: 1
@@ -28,27 +29,28 @@ Fix
      - V_ds less V_dsat at ss_cold
    * - cascode
      - M1
-     - 0.112 V
+     - 0.111 V
    * - cascode
      - M2a
      - 0.530 V
    * - follower output
      - Mbuf2
-     - 0.591 V
+     - 0.585 V
    * - follower output
      - Mbuf1
-     - 0.114 V
+     - 0.111 V
    * - follower reference
      - M6 (I_b1 source)
-     - 0.375 V
+     - 0.366 V
    * - follower reference
      - Mref1, Mref2
-     - 0.097 V, 0.230 V
+     - 0.096 V, 0.232 V
    * - cascode-reference bias
      - M7
-     - 0.117 V
+     - 0.101 V
 
-The series drops at ss_cold are 10.4 mV in Rs and 25.0 mV in Rf, 35 mV ahead
+The series drops at ss_cold are 10.8 mV in Rs and 26.0 mV in Rf, 37 mV ahead
 of the cascode gate against a budget of 50 mV. Ld drops 26 mV, which only
-lowers M2a's drain, where the margin is 0.53 V. Node c sits at 0.258 V and
-node d at 0.242 V.
+lowers M2a's drain, where the margin is 0.53 V. Node c sits at 0.263 V and
+node d at 0.248 V. Mref1 is 4 mV short of 0.1 V, but it is the reference
+side of Mbuf1 at the same drain voltage, not a stack of its own.
