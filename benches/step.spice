@@ -13,14 +13,16 @@ Vout     RFOUT    0        dc 0 ac 0 portnum 2 z0 50
 .control
 ac lin 1 2.14e9 2.14e9
 let gain_hg = db(2*v(RFOUT))
+print gain_hg
+set gain_hg_value = "$&gain_hg"
 
 alterparam gain_hi=0
 reset
 ac lin 1 2.14e9 2.14e9
 let gain_lg = db(2*v(RFOUT))
 
-let step_db = ac1.gain_hg - gain_lg
-print ac1.gain_hg gain_lg step_db
+let step_db = $gain_hg_value - gain_lg
+print gain_lg step_db
 .endc
 
 .end

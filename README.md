@@ -71,8 +71,8 @@ make signoff
 make test
 ```
 
-`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 2 minutes of
-wall time on this machine (8 cores). While designing, `make bench BENCH=sparam CORNER=ss_hot` runs
+`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 65 s of wall
+time on this machine (8 cores), with the Debian packages already in place. While designing, `make bench BENCH=sparam CORNER=ss_hot` runs
 one bench at one corner, and `make margins` prints every stack's headroom at ss_cold.
 
 The project needs the sign-off command `signoff`, with ngspice 45 and the IHP SG13G2 kit under
