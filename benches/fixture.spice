@@ -4,18 +4,6 @@
 * The including deck sets vsupply, the RFIN drive, the RFOUT load and the
 * parameters gain_hi (starting level of GAIN_HI) and gain_flip (its change).
 
-.include netlists/beilna.spice
-
-* bond wire
-Lbond    vsupply  bond     1n
-Rbond    bond     VDD      0.5
-
-* reference current
-Iref     0        IBIAS    dc 50u
-Rref     IBIAS    0        1meg
-
-* gain pin, 100 ohm and 100 ps edges
-Vgain    gain_src 0        dc {gain_hi*vdd} pwl(0 {gain_hi*vdd} {gain_flip} {gain_hi*vdd} {gain_flip+100p} {(1-gain_hi)*vdd})
-Rgain    gain_src GAIN_HI  100
+.include benches/surroundings.spice
 
 Xdut     RFIN RFOUT VDD 0 IBIAS GAIN_HI beilna

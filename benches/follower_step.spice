@@ -5,15 +5,10 @@ beilna follower_step: small step through the Ld tank into the follower
 * The tank rings at 2.14 GHz, so node c is divided by the drain's change at
 * the same instant and the overshoot is taken on that ratio.
 
-.include netlists/beilna.spice
+.param gain_hi=1 gain_flip=1
+.include benches/surroundings.spice
 
 Vsupply  vsupply  0        dc {vdd}
-Lbond    vsupply  bond     1n
-Rbond    bond     VDD      0.5
-Iref     0        IBIAS    dc 50u
-Rref     IBIAS    0        1meg
-Vgain    gain_src 0        dc {vdd}
-Rgain    gain_src GAIN_HI  100
 
 Xsupply  VDD vdd_chip vdd_rf dump 0 supply
 Xcore    gate src drain dump out steer IBIAS vdd_rf vdd_chip 0 beilna_core
