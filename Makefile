@@ -51,10 +51,9 @@ bench: setup
 	signoff sim signoff/beilna.toml $(BENCH) --corner $(CORNER)
 
 margins: setup
-	signoff sim signoff/beilna.toml margins --corner ss_cold --schematic
+	signoff sim design/beilna_design.toml margins --corner ss_cold --schematic --out build/margins
 
 plots: setup
-	$(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/beilna.toml sparam --corner tt
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_sparam.py build/signoff/beilna.sim.sparam/spec/sparam/tt doc/plots/sparam_tt.png
 

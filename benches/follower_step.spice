@@ -11,7 +11,7 @@ beilna follower_step: small step through the Ld tank into the follower
 Vsupply  vsupply  0        dc {vdd}
 
 Xsupply  VDD vdd_chip vdd_rf dump 0 supply
-Xcore    gate src drain dump out steer IBIAS vdd_rf vdd_chip 0 beilna_core
+Xcore    gate src drain dump out node_a steer IBIAS vdd_rf vdd_chip 0 beilna_core
 Xgain    GAIN_HI steer vdd_rf 0 gain_drv
 Xinput   RFIN gate src 0 input_match
 Rsource  RFIN     0        50

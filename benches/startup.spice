@@ -3,8 +3,9 @@ beilna startup: power-up from supply off, with no RF input
 * startup.spice  Power-up settling, idle output, power and follower share
 * ---------------------------------------------------------------------------
 * The follower current is taken from the drop across R_L, whose value at this
-* corner is read from a replica of follower_load driven by 1 mA. I_b1 is
-* added as an eighth of I_b2.
+* corner is read from a replica rppd of R_L's size driven by 1 mA. I_b1 is
+* added as an eighth of I_b2. The replica is a kit device of the bench's own,
+* because the extracted core keeps no follower_load subcircuit.
 
 .param gain_hi=1 gain_flip=1
 .param ramp=100n
@@ -16,7 +17,7 @@ Rload    RFOUT    0        50
 
 * R_L replica
 Ireplica 0        replica  dc 1m
-Xreplica replica  0        0        follower_load
+Xreplica replica  0        0        rppd w=4u l=1.42u
 
 .control
 tran 20p 1500n uic
@@ -40,7 +41,7 @@ let idle_mvpp = idle_pp*1e3
 
 * power and follower share
 let power_mw = supply_final*current_final*1e3
-let rl_voltage = v(xdut.vdd_rf) - v(xdut.xcore.xfollower.node_a)
+let rl_voltage = v(xdut.vdd_rf) - v(xdut.node_a)
 meas tran rl_drop avg rl_voltage from=1300n to=1500n
 meas tran rl_value avg v(replica) from=1300n to=1500n
 let follower_ma = 1.125*rl_drop/rl_value

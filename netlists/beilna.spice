@@ -39,7 +39,7 @@ XRdamp    top    drain  vss rppd w=0.5u l=0.8u
 .subckt beilna RFIN RFOUT VDD VSS IBIAS GAIN_HI
 
 Xsupply   VDD vdd_chip vdd_rf dump VSS supply
-Xcore     gate src drain dump out steer IBIAS vdd_rf vdd_chip VSS beilna_core
+Xcore     gate src drain dump out node_a steer IBIAS vdd_rf vdd_chip VSS beilna_core
 Xgain     GAIN_HI steer vdd_rf VSS gain_drv
 Xinput    RFIN gate src VSS input_match
 Xtank     vdd_rf drain VSS drain_tank

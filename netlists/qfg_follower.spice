@@ -2,16 +2,11 @@
 * qfg_follower.spice  Quasi-floating-gate class-AB follower with reference
 * ---------------------------------------------------------------------------
 
-.subckt follower_load top bottom vss
-* 110 ohm sets the loop gain gm1 R_L for 50 ohm out, and drops about 0.12 V at I_b2
-XR     top    bottom vss rppd w=4u l=1.42u
-.ends follower_load
-
-.subckt qfg_follower in out ib1 vcasc vdd_rf vss
+.subckt qfg_follower in out node_a ib1 vcasc vdd_rf vss
 
 * input coupling and follower gate bias
 * 1 pF against Rb2 puts the input high-pass near 16 MHz
-XCc1   in     g2    cap_cmim w=25.8u l=25.8u
+XCc1   g2     in    cap_cmim w=25.8u l=25.8u
 * 10 kohm loads the Ld tank by under 5 percent
 XRb2   vcasc  g2    vss  rhigh w=0.5u l=3.7u
 
@@ -20,11 +15,12 @@ XRb2   vcasc  g2    vss  rhigh w=0.5u l=3.7u
 XMbuf2 node_a g2    out  vss  sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 * mirrors Mref1 by 8 at equal length, so I_b2 = 8 I_b1, wide for a Vdsat under V_d - 0.1 V
 XMbuf1 out    node_b vss vss  sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
-XRL    vdd_rf node_a vss follower_load
+* 110 ohm sets the loop gain gm1 R_L for 50 ohm out, and drops about 0.12 V at I_b2
+XRL    vdd_rf node_a vss  rppd w=4u l=1.42u
 
 * quasi-floating gate
 * 1/(2 pi Rb1 Cbat) near 130 MHz, under 200 MHz at the low passive corner
-XCbat  node_a node_b cap_cmim w=18.3u l=18.3u
+XCbat  node_b node_a cap_cmim w=18.3u l=18.3u
 XRb1   ib1    node_b vss rppd w=0.5u l=4.6u
 
 * cascode reference mirror, low-voltage form
