@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup test signoff bench margins plots clean
+.PHONY: all setup test signoff bench margins crossings plots clean
 
 all: test signoff
 
@@ -52,6 +52,18 @@ bench: setup
 
 margins: setup
 	signoff sim design/beilna_design.toml margins --corner ss_cold --schematic --out build/margins
+
+# one bench of each block at each crossing of the ranges, outside CI
+CROSSINGS        := ff_hot_low ss_cold_bcs ff_cold_wcs sf_hot fs_cold
+CROSSING_BENCHES := sparam step noise supply startup follower_step
+
+crossings: setup
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim design/beilna_design.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 plots: setup
 	signoff sim signoff/beilna.toml sparam --corner tt
