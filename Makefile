@@ -12,9 +12,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup test signoff bench margins crossings plots clean
+.PHONY: all setup gds test signoff bench margins crossings plots clean
 
-all: test signoff
+all: gds test signoff
 
 # ===========================================================================
 # Set-up
@@ -30,13 +30,24 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ===========================================================================
+# Layout
+# ===========================================================================
+
+GDS := build/gds/beilna_core.gds
+
+gds: $(GDS)
+
+$(GDS): layout/core.py $(VENV)/.done
+	$(PYTHON) layout/core.py $@
+
+# ===========================================================================
 # Tests and sign-off
 # ===========================================================================
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -47,7 +58,7 @@ signoff: setup
 # While designing
 # ===========================================================================
 
-bench: setup
+bench: setup gds
 	signoff sim signoff/beilna.toml $(BENCH) --corner $(CORNER)
 
 margins: setup
@@ -57,7 +68,7 @@ margins: setup
 CROSSINGS        := ff_hot_low ss_cold_bcs ff_cold_wcs sf_hot fs_cold
 CROSSING_BENCHES := sparam step noise supply startup follower_step
 
-crossings: setup
+crossings: setup gds
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim design/beilna_design.toml $$bench --corner $$corner \
@@ -65,7 +76,8 @@ crossings: setup
 	  done; \
 	done
 
-plots: setup
+plots: setup gds
+	$(PYTHON) doc/plots/plot_layout.py $(GDS) doc/plots/core_layout.png beilna_core
 	signoff sim signoff/beilna.toml sparam --corner tt
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_sparam.py build/signoff/beilna.sim.sparam/spec/sparam/tt doc/plots/sparam_tt.png
 

@@ -11,7 +11,7 @@ Lbond    vsupply  bond     1n
 Rbond    bond     VDD      0.5
 
 * reference current
-Iref     0        IBIAS    dc 50u
+Iref     0        IBIAS    dc 200u
 Rref     IBIAS    0        1meg
 
 * gain pin, 100 ohm and 100 ps edges

@@ -8,7 +8,9 @@ beilna design review of the plan
 The plan was reviewed before any design work by reviewers who had no part
 in it, working from the requirements and the plan alone. The table below
 keeps each finding, its severity, the change it caused and the test or run
-that covers it. Findings 9 and 10 came from a second reading of the plan.
+that covers it. Findings 9 and 10 came from a second reading of the plan, and findings 11
+to 15 from a review of the first circuit and of the plan for the drawn
+core, the model and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +98,51 @@ that covers it. Findings 9 and 10 came from a second reading of the plan.
      - follower_step divides node c's change by the drain's change at the
        same instant and takes peak and reference on that ratio.
      - row follower_stability, every corner
+   * - 11
+     - High-gain S21 spreads with a sigma of 0.67 dB over 30 mismatch
+       samples at tt, and the lowest sample at ss_hot is 11.6 dB. M3, a
+       1.5 um reference for the 1:80 mirror into M1, holds half the
+       variance, and M4, which sets I_b1, most of the rest.
+     - medium
+     - The variance is split instance by instance with the kit's mm_ok.
+       M3 and M4 are widened on M1's finger, with IBIAS raised to 200 uA.
+     - row s21_mismatch (high-gain S21 of every sample, every corner, on
+       the extracted core); doc/notes/08-mismatch-split.rst
+   * - 12
+     - Once the core is extracted, a probe of
+       v(xdut.xcore.xfollower.node_a) no longer exists, so the startup
+       bench fails at every corner.
+     - high
+     - node_a is a port of beilna_core and a net of beilna. The startup
+       bench reads R_L from a replica of its own, and margins runs from a
+       design configuration on the schematic only.
+     - rows power, startup, quiet and follower_share on the extracted
+       core, every corner
+   * - 13
+     - With the gain logic inside the macro, a bench that starts from an
+       operating point cannot clock its flops, so the step reads 0 dB.
+     - high
+     - netlists/beilna.spice stays the analog macro with a static GAIN_HI,
+       which every small-signal bench drives. The logic is planned to join
+       it in a second top used by the transient bench alone.
+     - rows gain_step, core_step and s21 on beilna; the second top waits
+       for beilna_ctrl (signoff/pending)
+   * - 14
+     - The logic adds two to three clock periods and the gate filter about
+       25 ns, so the transient windows would read mid-transition.
+     - high
+     - The plan has the transient bench release reset near 5 ns and open
+       each window at least 3 T + 30 ns after its event.
+     - rows function_tt, function and function_step once beilna_ctrl is
+       in the transient bench (signoff/pending)
+   * - 15
+     - The kit's cap_cmim takes its top plate as its first pin and LVS
+       keeps the plates apart, while the first schematic named node a first
+       for Cbat and the drain first for Cc1.
+     - medium
+     - Each cap_cmim instance names its top-plate net first (node b for
+       Cbat, the Mbuf2 gate for Cc1, the gate for Cex), as drawn.
+     - LVS of signoff/beilna_core.toml
 
 2. Run-time estimate
 ====================

@@ -29,7 +29,8 @@ XLd       top    drain  inductor_q10 l=5n
 * Cd returns to the tank top (vdd_rf), so supply noise does not reach the drain through Ld
 XCd       top    drain  cap_cmim w=24.9u l=24.9u
 * tank damping, 0.56 kohm holds the loaded Q near 5, so the MIM spread costs under 1.5 dB
-XRdamp    top    drain  vss rppd w=0.5u l=0.8u
+* drawn 2 um wide for mismatch, at the same 0.56 kohm
+XRdamp    top    drain  vss rppd w=2u l=3.96u
 .ends drain_tank
 
 * ===========================================================================

@@ -12,10 +12,4 @@ Xstage    gate src drain dump ibias vdd_rf steer vss lna_stage
 Xbias     ibias ib1 vcasc vdd_chip vss bias_mirror
 Xfollower drain out node_a ib1 vcasc vdd_rf vss qfg_follower
 
-* estimated wire loads
-Cw_gate   gate  vss 20f
-Cw_drain  drain vss 30f
-Cw_out    out   vss 30f
-Cw_src    src   vss 15f
-
 .ends beilna_core

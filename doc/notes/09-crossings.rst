@@ -1,0 +1,270 @@
+Crossings of the ranges
+=======================
+
+The four sign-off corners pair slow devices with the low supply and fast
+devices with the high one. The crossings below pair them the other way, and
+set the passives against the transistors. Each block's shortest bench was run
+at each crossing by ``make crossings`` (sparam, step, noise, supply, startup
+and follower_step, through ``signoff sim design/beilna_design.toml BENCH
+--corner CROSSING``), on the schematic netlists with the bias mirror of note
+08. The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - devices
+     - temperature
+     - supply
+     - passives
+   * - ff_hot_low
+     - ff
+     - 85 C
+     - 1.14 V
+     - wcs
+   * - ss_cold_bcs
+     - ss
+     - -20 C
+     - 1.14 V
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - -20 C
+     - 1.26 V
+     - wcs
+   * - sf_hot
+     - sf
+     - 85 C
+     - 1.14 V
+     - typical
+   * - fs_cold
+     - fs
+     - -20 C
+     - 1.26 V
+     - typical
+
+1. Results
+----------
+
+Every row was met at every crossing. The table below holds each figure that
+the benches printed, against the specification's limit. Low-gain S21 has no
+limit of its own and is held through the gain step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+     - sf_hot
+     - fs_cold
+   * - S21, high gain
+     - 11 to 18 dB
+     - 13.86 dB
+     - 13.98 dB
+     - 15.53 dB
+     - 13.77 dB
+     - 15.59 dB
+   * - S21, low gain
+     -
+     - 1.72 dB
+     - 2.23 dB
+     - 3.43 dB
+     - 1.67 dB
+     - 3.40 dB
+   * - gain step
+     - 9 to 15 dB
+     - 12.14 dB
+     - 11.75 dB
+     - 12.11 dB
+     - 12.09 dB
+     - 12.19 dB
+   * - gain step, 30 samples
+     - 9 to 15 dB
+     - 11.96 to 12.42 dB
+     - 11.53 to 12.11 dB
+     - 11.84 to 12.52 dB
+     - 11.93 to 12.36 dB
+     - 11.93 to 12.60 dB
+   * - S21 high gain, 30 samples
+     - 11 to 18 dB
+     - 13.04 to 14.54 dB
+     - 13.00 to 14.78 dB
+     - 14.54 to 16.36 dB
+     - 12.94 to 14.45 dB
+     - 14.58 to 16.43 dB
+   * - sigma of the above
+     -
+     - 0.355 dB
+     - 0.409 dB
+     - 0.405 dB
+     - 0.362 dB
+     - 0.415 dB
+   * - NF, high gain
+     - at most 4.5 dB
+     - 3.25 dB
+     - 2.18 dB
+     - 2.22 dB
+     - 3.19 dB
+     - 2.10 dB
+   * - NF, low gain
+     -
+     - 11.07 dB
+     - 9.10 dB
+     - 9.16 dB
+     - 11.01 dB
+     - 8.97 dB
+   * - NF pad check
+     - at most 0.02 dB
+     - 1.4e-6 dB
+     - 1.3e-6 dB
+     - 1.3e-6 dB
+     - 1.4e-6 dB
+     - 1.3e-6 dB
+   * - worst S11, high gain
+     - at most -8 dB
+     - -20.50 dB
+     - -16.68 dB
+     - -27.43 dB
+     - -19.02 dB
+     - -21.59 dB
+   * - worst S11, low gain
+     - at most -8 dB
+     - -24.03 dB
+     - -15.39 dB
+     - -25.64 dB
+     - -19.69 dB
+     - -19.06 dB
+   * - worst S22, high gain
+     - at most -10 dB
+     - -16.98 dB
+     - -14.52 dB
+     - -13.31 dB
+     - -17.14 dB
+     - -13.20 dB
+   * - worst S22, low gain
+     - at most -10 dB
+     - -16.55 dB
+     - -14.57 dB
+     - -13.05 dB
+     - -17.19 dB
+     - -13.22 dB
+   * - least K, high gain
+     - above 1
+     - 255
+     - 285
+     - 283
+     - 297
+     - 288
+   * - least K, low gain
+     - above 1
+     - 3441
+     - 3845
+     - 2518
+     - 4065
+     - 3013
+   * - supply rejection
+     - at least 15 dB
+     - 47.9 dB
+     - 42.3 dB
+     - 45.3 dB
+     - 45.9 dB
+     - 43.6 dB
+   * - decap peaking
+     - at most 1 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+   * - start-up settling
+     - at most 1000 ns
+     - 207 ns
+     - 125 ns
+     - 286 ns
+     - 145 ns
+     - 199 ns
+   * - idle output, peak to peak
+     - at most 1 mV
+     - 1.1e-9 mV
+     - 5.7e-11 mV
+     - 5.0e-8 mV
+     - 6.8e-11 mV
+     - 4.0e-10 mV
+   * - power
+     - at most 12 mW (tt)
+     - 6.71 mW
+     - 5.92 mW
+     - 7.48 mW
+     - 6.29 mW
+     - 7.28 mW
+   * - follower share
+     -
+     - 22.1 %
+     - 21.0 %
+     - 21.8 %
+     - 22.0 %
+     - 21.3 %
+   * - follower step overshoot
+     - at most 25 %
+     - 1.22 %
+     - 1.45 %
+     - 1.10 %
+     - 1.38 %
+     - 1.24 %
+
+2. Headroom
+-----------
+
+The margins bench is not part of ``make crossings``. Run at the crossings
+(``signoff sim design/beilna_design.toml margins --corner CROSSING
+--schematic``), it shows stacks under the 0.1 V kept at ss_cold, although no
+row moves. The figures before the change of note 08 are within 4 mV of these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - device under 0.1 V
+     - V_ds less V_dsat
+   * - ff_hot_low
+     - Mref2, Mref1
+     - -0.016 V, 0.099 V
+   * - ss_cold_bcs
+     - Mbuf1, Mref1
+     - 0.075 V, 0.060 V
+   * - ff_cold_wcs
+     - Mref2
+     - 0.066 V
+   * - sf_hot
+     - Mbuf1, Mref1
+     - 0.098 V, 0.073 V
+   * - fs_cold
+     - Mref1
+     - 0.096 V
+
+Mref2 leaves saturation at ff_hot_low, where the wcs rppd raises V_d across
+Rcb to 0.31 V while Mref1's V_gs falls to 0.48 V. Mbuf1 and Mref1 run short
+at ss_cold_bcs, where the bcs rppd lowers V_d to 0.21 V. Rcb sets both ends,
+so a change there trades one crossing against the other.
+
+3. False operating point at fs_cold
+-----------------------------------
+
+With the PMOS mirror at 78:24:6 fingers (note 08, attempt 5), step sample 25
+at fs_cold read a low-gain S21 of -349.7 dB, and the gain_step_mismatch row
+was missed. The low-gain operating point of that sample had vcasc at -3.9 V
+and the follower gate g2 near -1e15 V, which is no solution of the circuit,
+yet ngspice reported no error. The high-gain point of the same sample had
+needed gmin stepping.
+
+The hazard is not new. With 300 samples at fs_cold (``signoff sim
+design/beilna_design.toml step --corner fs_cold --samples 300``) one sample
+in 300 gives such a point, for the circuit as committed before note 08
+(sample 260), with the 78:24:6 mirror (sample 25) and with the kept 90:28:7
+mirror (sample 206, in high gain). No such sample appeared in 300 at tt or at
+ss_cold_bcs. Either ``.nodeset v(xdut.xcore.vcasc)=0.85`` or ``.option
+rshunt=1e12``, added to the stored decks of samples 25 and 206 and run in
+ngspice directly, gave the normal operating point (step 12.32 and 12.25 dB).
