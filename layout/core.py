@@ -37,6 +37,7 @@ TOPVIA_SPACE = 0.42
 STRIP = 2 * CUT_MARGIN + CUT    # metal over a source or drain strip
 GATE_OFFSET = 0.25      # gate bar from the active edge
 GATE_BAR = 0.30
+HALF_STRIP = 0.55       # share of a finger that carries vias
 
 # ===========================================================================
 # Devices
@@ -84,6 +85,10 @@ def um(value):
     return int(round(value * 1000))
 
 
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
 class Core:
     def __init__(self):
         self.layout = db.Layout()
@@ -108,8 +113,8 @@ class Core:
         rows = max(1, int((y2 - y1 - size) // pitch) + 1)
         if columns > 3 and rows > 3 and space < ARRAY_SPACE:
             return self.cuts(layer, x1, y1, x2, y2, size, ARRAY_SPACE)
-        x0 = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
-        y0 = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+        x0 = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        y0 = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
         for column in range(columns):
             for row in range(rows):
                 x = x0 + column * pitch
@@ -222,13 +227,19 @@ class Mos:
     def strips(self, numbers, layer, to_y, width=STRIP):
         """Source or drain strips brought up to layer and run to to_y."""
         core = self.core
+        # Vias over the half of the finger nearer the bus only, so that facing
+        # source and drain strips overlap little on Metal2 and above.
+        reach = max(HALF_STRIP * self.finger, 1.0)
+        if to_y < self.bottom:
+            low, high = self.bottom + 0.1, self.bottom + reach
+        else:
+            low, high = self.top - reach, self.top - 0.1
         for number in numbers:
             centre = self.strip(number)
-            core.stack(centre - STRIP / 2, self.bottom + 0.1, centre + STRIP / 2, self.top - 0.1, "Metal1", layer)
+            core.stack(centre - STRIP / 2, low, centre + STRIP / 2, high, "Metal1", layer)
             if width > STRIP:
-                core.box(layer, centre - width / 2, self.bottom + 0.1, centre + width / 2, self.top - 0.1)
-            low, high = sorted((to_y, self.bottom + 0.1 if to_y < self.bottom else self.top - 0.1))
-            core.box(layer, centre - width / 2, low, centre + width / 2, high)
+                core.box(layer, centre - width / 2, low, centre + width / 2, high)
+            core.box(layer, centre - width / 2, min(to_y, low), centre + width / 2, max(to_y, high))
 
     def dummies(self):
         """Floating poly lines at both ends, one pitch out."""

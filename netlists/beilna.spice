@@ -27,7 +27,8 @@ XLs       src    vss    inductor_q10 l=1.5n
 * 5 nH, so MIM is under 80 percent of the tank's 1.1 pF and the cap corner moves it less
 XLd       top    drain  inductor_q10 l=5n
 * Cd returns to the tank top (vdd_rf), so supply noise does not reach the drain through Ld
-XCd       top    drain  cap_cmim w=24.9u l=24.9u
+* 24.4 um puts the tank near 2.15 GHz at tt with the extracted core's drain load
+XCd       top    drain  cap_cmim w=24.4u l=24.4u
 * tank damping, 0.56 kohm holds the loaded Q near 5, so the MIM spread costs under 1.5 dB
 * drawn 2 um wide for mismatch, at the same 0.56 kohm
 XRdamp    top    drain  vss rppd w=2u l=3.96u
