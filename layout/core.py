@@ -31,7 +31,6 @@ CUT_SPACE = 0.22
 CUT_MARGIN = 0.05       # metal around a cut, every side
 ARRAY_SPACE = 0.29      # cuts in arrays over three by three
 CONTACT = 0.16
-CONTACT_SPACE = 0.18
 TOPVIA = 0.42
 TOPVIA_SPACE = 0.42
 STRIP = 2 * CUT_MARGIN + CUT    # metal over a source or drain strip
@@ -97,7 +96,7 @@ class Core:
         self.top = self.layout.create_cell("beilna_core")
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.cache = {}
-        self.ports = {}
+        self.places = {}
 
     # ---- shapes -----------------------------------------------------------
 
@@ -386,8 +385,7 @@ def input_stage(core):
     core.wire("Metal3", 0.8, (x, y), (x, 11.5), (49.7, 11.5))
 
     # Cex, bottom plate on the source, top plate on the gate
-    cex = Capacitor(core, 0.0, 6.0, CAPACITORS["Cex"])
-    core.pcell("cmim", {"w": f"{cex.side}u", "l": f"{cex.side}u"}, cex.x, cex.y)
+    cex = core.capacitor(CAPACITORS["Cex"], 0.0, 6.0)
     cex.bottom_tab("south", "Metal2", length=2.5)
     landing = cex.top_tab("east", "Metal3", length=3.0)
     gate_x = (landing[0] + landing[2]) / 2
@@ -395,7 +393,7 @@ def input_stage(core):
 
     core.label("gate", "Metal3", gate_x, 7.5)
     core.label("src", "Metal2", 1.0, 4.0)
-    core.ports.update(m1=m1, m3=m3, m4=m4)
+    core.places["m4"] = m4
 
 
 def steering(core):
@@ -424,11 +422,10 @@ def steering(core):
     core.box("Metal3", row.x, 33.5, row.right, 36.5)
 
     # Cc1, bottom plate on the drain, top plate on to the follower
-    cc1 = Capacitor(core, 34.0, 40.5, CAPACITORS["Cc1"])
-    core.pcell("cmim", {"w": f"{cc1.side}u", "l": f"{cc1.side}u"}, cc1.x, cc1.y)
+    cc1 = core.capacitor(CAPACITORS["Cc1"], 34.0, 40.5)
     cc1.bottom_tab("south", "Metal3", length=4.0)
     landing = cc1.top_tab("east", "Metal5", length=3.0)
-    core.ports["g2_landing"] = landing
+    core.places["g2_landing"] = landing
 
     core.label("steer", "Metal4", 32.4, 69.8)
     core.label("dump", "Metal2", row.x + 1.0, 31.0)
@@ -497,7 +494,7 @@ def follower(core):
     x, y = rb2.connect(core, "bottom", "Metal2")
     core.wire("Metal2", 0.6, (x, y), (x, 27.0), (81.4, 27.0))
     x, y = rb2.connect(core, "top", "Metal5")
-    g2 = core.ports["g2_landing"]
+    g2 = core.places["g2_landing"]
     g2_x = (g2[0] + g2[2]) / 2
     core.wire("Metal5", 1.0, (g2_x, (g2[1] + g2[3]) / 2), (g2_x, 26.9), (68.4, 26.9))
     core.wire("Metal5", 1.0, (g2_x, 36.8), (x, 36.8), (x, y))
@@ -540,8 +537,7 @@ def follower(core):
     core.ring(64.5, 1.0, 90.0, 36.5)
 
     # node b from Cbat, node a under Cbat
-    cbat = Capacitor(core, 66.5, 41.0, CAPACITORS["Cbat"])
-    core.pcell("cmim", {"w": f"{cbat.side}u", "l": f"{cbat.side}u"}, cbat.x, cbat.y)
+    cbat = core.capacitor(CAPACITORS["Cbat"], 66.5, 41.0)
     landing = cbat.top_tab("east", "Metal5", length=2.0)
     core.wire("Metal5", 1.0, ((landing[0] + landing[2]) / 2, (landing[1] + landing[3]) / 2),
               (87.9, 7.6))
@@ -551,7 +547,6 @@ def follower(core):
 
     core.label("out", "Metal3", 91.5, 16.5)
     core.label("node_a", "Metal2", 71.0, 29.5)
-    core.ports.update(sink=sink, mbuf2=mbuf2, mref2=mref2, mcb=mcb)
 
 
 def pmos_mirror(core):
@@ -602,7 +597,7 @@ def pmos_mirror(core):
     core.pad(84.8, 38.5, "Metal3", "Metal4")
 
     # pgate from M4 in the input ring, under both rings
-    m4 = core.ports["m4"]
+    m4 = core.places["m4"]
     core.stack(m4.right - 0.2, 13.6, m4.right + 0.6, 14.4, "Metal2", "Metal4")
     core.wire("Metal4", 0.8, (m4.right + 0.2, 14.0), (m4.right + 0.2, -1.5))
     core.wire("Metal3", 0.8, (m4.right + 0.2, -1.5), (93.4, -1.5))

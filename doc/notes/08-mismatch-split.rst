@@ -343,3 +343,36 @@ margins --corner ss_cold --schematic`` and is listed below.
    * - M7
      - 0.101 V
      - 0.103 V
+
+5. On the extracted core
+------------------------
+
+Once the core was drawn, each finger of the extracted netlist is an instance
+of its own and draws its own offsets, and the tank was centred again for the
+extracted drain load (note 10). The table below holds high-gain S21 of the 30
+samples from ``signoff run signoff/beilna.toml`` (row s21_mismatch, extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sigma
+     - lowest, highest
+   * - tt
+     - 0.353 dB
+     - 13.88, 15.26 dB
+   * - ss_cold
+     - 0.372 dB
+     - 13.97, 15.42 dB
+   * - ss_hot
+     - 0.332 dB
+     - 12.57, 13.88 dB
+   * - ff_cold
+     - 0.350 dB
+     - 13.88, 15.24 dB
+
+The spread at tt stays 0.003 dB over the 0.35 dB aimed at, after the six
+attempts of section 3, while every sample lies at least 1.5 dB inside the
+row. The remaining variance sits in Mref1 and Mbuf1, whose ratio of 8 is fixed
+by the follower, and in M3, which cannot grow at the largest IBIAS of 200 uA.

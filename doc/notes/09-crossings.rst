@@ -268,3 +268,119 @@ mirror (sample 206, in high gain). No such sample appeared in 300 at tt or at
 ss_cold_bcs. Either ``.nodeset v(xdut.xcore.vcasc)=0.85`` or ``.option
 rshunt=1e12``, added to the stored decks of samples 25 and 206 and run in
 ngspice directly, gave the normal operating point (step 12.32 and 12.25 dB).
+
+4. On the extracted core
+------------------------
+
+Once the core was drawn, the same benches were run again at the crossings on
+its extracted netlist, with the tank of note 10 (``signoff sim
+design/beilna_design.toml BENCH --corner CROSSING``, the commands of ``make
+crossings``, the corners run side by side). Every row was met, and the table
+below lists the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+     - sf_hot
+     - fs_cold
+   * - S21, high gain
+     - 11 to 18 dB
+     - 13.80 dB
+     - 13.48 dB
+     - 15.53 dB
+     - 13.40 dB
+     - 15.27 dB
+   * - S21, low gain
+     -
+     - 1.61 dB
+     - 1.85 dB
+     - 3.35 dB
+     - 1.37 dB
+     - 3.12 dB
+   * - gain step
+     - 9 to 15 dB
+     - 12.19 dB
+     - 11.63 dB
+     - 12.18 dB
+     - 12.03 dB
+     - 12.14 dB
+   * - NF, high gain
+     - at most 4.5 dB
+     - 3.28 dB
+     - 2.22 dB
+     - 2.23 dB
+     - 3.24 dB
+     - 2.13 dB
+   * - worst S11, high and low gain
+     - at most -8 dB
+     - -20.3 dB
+     - -15.4 dB
+     - -25.6 dB
+     - -19.1 dB
+     - -19.0 dB
+   * - worst S22, high and low gain
+     - at most -10 dB
+     - -16.6 dB
+     - -14.7 dB
+     - -13.0 dB
+     - -17.2 dB
+     - -13.1 dB
+   * - least K, both modes
+     - above 1
+     - 242
+     - 270
+     - 292
+     - 304
+     - 290
+   * - supply rejection
+     - at least 15 dB
+     - 47.3 dB
+     - 42.4 dB
+     - 44.8 dB
+     - 45.8 dB
+     - 43.3 dB
+   * - decap peaking
+     - at most 1 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+   * - start-up settling
+     - at most 1000 ns
+     - 207 ns
+     - 125 ns
+     - 286 ns
+     - 145 ns
+     - 199 ns
+   * - idle output, peak to peak
+     - at most 1 mV
+     - 3.5e-9 mV
+     - 2.8e-10 mV
+     - 5.9e-8 mV
+     - 2.6e-10 mV
+     - 1.0e-9 mV
+   * - power
+     -
+     - 6.71 mW
+     - 5.92 mW
+     - 7.48 mW
+     - 6.29 mW
+     - 7.28 mW
+   * - follower step overshoot
+     - at most 25 %
+     - 0.68 %
+     - 0.73 %
+     - 0.56 %
+     - 0.75 %
+     - 0.62 %
+
+The step bench ran its nominal sample alone at the crossings, so the false
+operating point of section 3 was not met again here. It stays listed as a
+hazard of the simulation at fs_cold, one sample in 300, outside every corner
+that CI runs.

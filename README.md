@@ -7,7 +7,9 @@ follower into 50 ohm. The follower is the technique the IP is built around. A st
 steers three quarters of the cascode current into a dump node for a gain step near 12 dB while the
 input match stays put. The supply enters through a bond wire, a series rppd and a damped cap_cmim
 decap, and a second RC section feeds the RF load. Every device is sg13_lv MOS, rppd, rhigh or
-cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10, outside the core.
+cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10, outside the core. The core
+(cascode, steering pair, bias mirror and follower) is drawn from the kit's PCells by
+layout/core.py, and every figure below is taken on its extracted netlist.
 
 ```
  VDD --bond wire--Rs--+--VDD_chip--Rf--+--VDD_rf
@@ -30,50 +32,66 @@ cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10, outside the core.
 ## 1. Results
 
 The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) of
-each row of the specification. Every figure comes from the schematic netlists, since the core is
-not drawn yet, and was made by `signoff run signoff/beilna.toml` in CI on a clean clone
-(SIGNOFF OPEN, every binding row met). The mismatch row covers 30 fixed-seed samples at each
-corner.
+each row of the specification. Every figure was made by `signoff run signoff/beilna.toml` on the
+extracted core (Magic, capacitance only), with the supply network, gain_drv and the inductors
+from their SPICE netlists. The mismatch rows cover 30 fixed-seed samples at each corner.
 
 | row | limit | worst | corner | tt |
 |---|---|---|---|---|
-| S21 at 2.14 GHz, high gain | 11 to 18 dB | 13.2 dB | ss_hot | 14.8 dB |
-| gain step | 9 to 15 dB | 11.8 dB | ss_cold | 12.2 dB |
-| gain step under mismatch, 30 samples | 9 to 15 dB | 11.5 dB (range 11.5 to 12.6 dB) | every corner | |
-| NF at 2.14 GHz, high gain | at most 4.5 dB | 3.43 dB | ss_hot | 2.51 dB |
-| worst S11 in band, high and low gain | at most -8 dB | -14.4 dB | ff_cold | -19.2 dB |
-| worst S22 in band, high and low gain | at most -10 dB | -12.2 dB | ff_cold | -15.2 dB |
-| supply rejection at 2.14 GHz | at least 15 dB | 41.9 dB | ff_cold | 44.5 dB |
+| S21 at 2.14 GHz, high gain | 11 to 18 dB | 13.14 dB | ss_hot | 14.45 dB |
+| S21 under mismatch, 30 samples | 11 to 18 dB | 12.57 dB (range 12.57 to 15.42 dB) | ss_hot | sigma 0.353 dB |
+| gain step | 9 to 15 dB | 11.82 dB | ss_cold | 12.13 dB |
+| gain step under mismatch, 30 samples | 9 to 15 dB | 11.65 dB (range 11.65 to 12.28 dB) | ss_cold | |
+| NF at 2.14 GHz, high gain | at most 4.5 dB | 3.50 dB | ss_hot | 2.60 dB |
+| worst S11 in band, high and low gain | at most -8 dB | -14.7 dB | ff_cold | -19.7 dB |
+| worst S22 in band, high and low gain | at most -10 dB | -12.2 dB | ff_cold | -14.8 dB |
+| supply rejection at 2.14 GHz | at least 15 dB | 42.2 dB | ff_cold | 44.5 dB |
 | decap peaking | at most 1 dB | 0 dB | all | 0 dB |
-| least K, 0.1 to 10 GHz, both modes | above 1 | 249 | ff_cold | 286 |
-| power | at most 12 mW | | | 6.46 mW |
-| IIP3 (stretch) | at least -10 dBm | | | -9.67 dBm |
-| follower's share of the current (reported) | | | | 22.3 % |
-| transient gain, -40 dBm tone | 11 to 18 dB | 13.1 dB | ss_hot | 14.8 dB |
-| transient gain step | 9 to 15 dB | 11.7 dB | ss_cold | 12.2 dB |
-| start-up settling | at most 1000 ns | 455 ns | ss_cold | 317 ns |
-| idle output, peak to peak | at most 1 mV | 4.6 nV | ss_cold | 0.07 nV |
-| follower step overshoot | at most 25 % | 1.45 % | ff_cold | 1.23 % |
+| least K, 0.1 to 10 GHz, both modes | above 1 | 257 | ff_cold | 306 |
+| power | at most 12 mW | | | 6.76 mW |
+| IIP3 (stretch) | at least -10 dBm | | | -9.62 dBm |
+| follower's share of the current (reported) | | | | 21.6 % |
+| core area, bounding box (reported) | | | | 15407 um2 |
+| transient gain, -40 dBm tone | 11 to 18 dB | 13.09 dB | ss_hot | 14.44 dB |
+| transient gain step | 9 to 15 dB | 11.77 dB | ss_cold | 12.10 dB |
+| start-up settling | at most 1000 ns | 301 ns | ss_cold | 173 ns |
+| idle output, peak to peak | at most 1 mV | 5.3e-8 mV | ss_cold | 8.3e-10 mV |
+| follower step overshoot | at most 25 % | 0.87 % | ff_cold | 0.68 % |
 | noise-figure arithmetic on a 6 dB pad (own row) | at most 0.02 dB | 1.4e-6 dB | ss_hot | |
 
-The rows of the Verilog-A model, beilna_ctrl and its flow, and the core's area wait for parts
-that are not built yet. They are listed in signoff/pending, which CI prints. The S-parameters at
-tt are plotted in doc/plots/sparam_tt.png.
+The drawn core passes `signoff run signoff/beilna_core.toml` (SIGNOFF PASS): no error in the
+kit's KLayout DRC deck, an LVS match, and the locked core_step row at every corner on the
+extracted core. Three own rows run once on the GDS and are listed below.
+
+| row | limit | figure |
+|---|---|---|
+| largest distance from N+ outside an NWell to a substrate tie (LU.b) | at most 20 um | 12.0 um |
+| wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | 0 |
+| mismatches of the kit's KLayout LVS deck against a CDL view | 0 | 0 |
+
+The S21 spread stays 0.003 dB over the 0.35 dB that the design aims at (doc/notes/08), while
+every sample lies at least 1.5 dB inside the row. The rows of the Verilog-A model and of
+beilna_ctrl and its flow wait for parts that are not built yet, and are listed in
+signoff/pending, which CI prints. The S-parameters at tt are plotted in doc/plots/sparam_tt.png
+(schematic, first circuit) and the drawn core in doc/plots/core_layout.png.
 
 ## 2. Use
 
-The first command runs the whole sign-off, and the second passes the tests. Each does all the
-set-up it needs on a fresh machine (Debian's python3-venv, then a virtual environment in build/
-with the packages of requirements.txt from PyPI).
+The first command builds the GDS and runs the whole sign-off, and the second passes the tests.
+Each does all the set-up it needs on a fresh machine (Debian's python3-venv, then a virtual
+environment in build/ with the packages of requirements.txt from PyPI).
 
 ```
 make signoff
 make test
 ```
 
-`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 65 s of wall
-time on this machine (8 cores), with the Debian packages already in place. While designing, `make bench BENCH=sparam CORNER=ss_hot` runs
-one bench at one corner, and `make margins` prints every stack's headroom at ss_cold.
+`.ci/run` installs what it uses, then calls `make test` and `make signoff`. While designing,
+`make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted core, and
+`make gds` rebuilds build/gds/beilna_core.gds. Two targets run outside CI from
+design/beilna_design.toml, which adds the crossings of the ranges to the sign-off corners:
+`make margins` prints every stack's headroom at ss_cold on the schematic, and `make crossings`
+runs each block's shortest benches at the five crossings (doc/notes/09-crossings.rst).
 
 The project needs the sign-off command `signoff`, with ngspice 45 and the IHP SG13G2 kit under
 $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -88,10 +106,35 @@ The macro's ports are listed below.
 | RFIN | in | 0 V DC, 50 ohm | RF input, AC-coupled on chip |
 | RFOUT | out | 0 V DC, 50 ohm | RF output, AC-coupled on chip |
 | VDD, VSS | supply | 1.14 to 1.26 V | analog supply and ground |
-| IBIAS | in | current into the pin | 50 uA reference from the bench |
+| IBIAS | in | current into the pin | 200 uA reference from the bench |
 | GAIN_HI | in | CMOS, VDD levels | 1 selects high gain, 0 low gain |
 
-## 4. Files
+## 4. Layout
+
+beilna_core is drawn by layout/core.py, one kit PCell at a time, with its wiring typed out for
+this core. The RF path runs west to east: Cex and the gate and source pins on the west, M1 with
+M3 and M4 in its own substrate ring, the steering row above it, and the follower in a second
+ring to the east, with Cc1 and Cbat above and the PMOS mirror in its NWell to the north-east.
+The two rings meet only at the vss pin. The gate, drain and out nets run on Metal3, and the
+quasi-floating gates (g2 and node b) on Metal5. The matching that the circuit relies on is
+listed below.
+
+| pair | ratio | arrangement |
+|---|---|---|
+| M2a : M2b | 1 : 3 | 6 um units of two fingers in one row (BBABBBABBBABBABBBABBBABB), shared cascode-node source, dummy poly at each end |
+| M3 : M1 | 1 : 24 fingers | one 5 um finger beside M1, same orientation, same ring |
+| M4 : M3 | 2 : 1 | two of M3's fingers beside it, one gate bar |
+| Mref1 : Mbuf1 | 1 : 8 | one unit in the middle of Mbuf1's eight, one row, dummies at the ends |
+| Mref2 : Mbuf2 | 1 : 8 | same 5 um fingers and orientation, side by side |
+| M6 : M5 : M7 | 28 : 90 : 7 fingers | one row in one NWell, M5 between the two halves of M6, dummies at the ends |
+
+Every MIM has its top plate on the higher-impedance node (the gate for Cex, g2 for Cc1, node b
+for Cbat). Vias cover only the half of each finger nearer its bus, which keeps the facing source
+and drain strips short on Metal2 (doc/notes/10-extracted-tank.rst). The own rule measures and
+the kit's LVS deck run from signoff/beilna.toml, because a configuration of kind analog only runs
+command benches that read the extracted netlist (doc/notes/12-rule-benches-placement.rst).
+
+## 5. Files
 
 The blocks are hand-written SPICE subcircuits, one to a file, with the reason for each size
 beside the device.
@@ -101,12 +144,22 @@ beside the device.
 | netlists/lna_stage.spice | M1 with Cex and the gate feed Rg, steering pair M2a and M2b |
 | netlists/bias_mirror.spice | M3 diode on IBIAS, the NMOS-PMOS mirror for I_b1, the cascode-reference bias |
 | netlists/qfg_follower.spice | Cc1, Mbuf2, Mbuf1 with its QFG gate (Rb1, Cbat), R_L, Mref1, Mref2, Rb2 |
-| netlists/beilna_core.spice | the three blocks above with estimated wire loads, the cell to be drawn |
+| netlists/beilna_core.spice | the three blocks above, the drawn cell |
 | netlists/supply.spice | Rs, the damped decap, Rf and C_f, R_dump and C_dump |
 | netlists/inductor_q10.spice | lumped inductor with its series resistance for Q = 10 at 2.14 GHz |
 | netlists/gain_drv.spice | three inverters on VDD_rf and the RC on the M2b gate |
 | netlists/beilna.spice | the macro: core, input network, drain tank, supply, gain_drv, Cout |
+| layout/core.py | the drawn core, written to build/gds/beilna_core.gds |
+| layout/rules.py | own measure of LU.b and the wide-line spacing on the GDS |
+| layout/cdl.py, layout/kit_lvs.py | CDL view of the core and the run of the kit's KLayout LVS deck |
 | benches/*.spice | plain ngspice testbenches around benches/fixture.spice |
 | beilna_meas/ | measurement code of the sparam and iip3 benches (Python, numpy, scipy, scikit-rf) |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, both configurations and the pending list |
+| design/beilna_design.toml | margins and crossings, outside the sign-off |
+| tests/ | pytest tests, their cases and the planted faults (tests/faults/) |
 | doc/ | design review, design notes and plots |
+
+Two faults are planted by signoff in a copy of the project and must be caught. In
+tests/faults/driver_skips_restoring_inverter.patch the M2b gate driver takes the wrong inverter,
+which the gain_step row catches. In tests/faults/follower_ring_without_ties.patch the follower
+ring is drawn with well ties, which the LU.b row catches.
