@@ -72,8 +72,8 @@ extracted core. Three own rows run once on the GDS and are listed below.
 The S21 spread stays 0.003 dB over the 0.35 dB that the design aims at (doc/notes/08), while
 every sample lies at least 1.5 dB inside the row. The rows of the Verilog-A model and of
 beilna_ctrl and its flow wait for parts that are not built yet, and are listed in
-signoff/pending, which CI prints. The S-parameters at tt are plotted in doc/plots/sparam_tt.png
-(schematic, first circuit) and the drawn core in doc/plots/core_layout.png.
+signoff/pending, which CI prints. `make plots` draws the S-parameters at tt on the extracted core
+in doc/plots/sparam_tt.png and the drawn core in doc/plots/core_layout.png.
 
 ## 2. Use
 
