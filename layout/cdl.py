@@ -320,19 +320,12 @@ TEXT = (63, 0)
 def read_wells(gds, cell_name):
     """Tie devices of each well island, derived as the kit deck derives them (flat mode)."""
     import klayout.db as db
+    from rules import RuleError, load
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CdlError(f"{gds}: no such layout")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CdlError(f"{gds}: not a readable layout: {error}") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        names = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise CdlError(f"{gds}: no cell {cell_name} (top cells: {names})")
+        layout, cell = load(gds, cell_name)
+    except RuleError as error:
+        raise CdlError(str(error)) from error
 
     def region(name):
         merged = db.Region()
