@@ -3,9 +3,8 @@ beilna startup: power-up from supply off, with no RF input
 * startup.spice  Power-up settling, idle output, power and follower share
 * ---------------------------------------------------------------------------
 * The follower current is taken from the drop across R_L, whose value at this
-* corner is read from a replica rppd of R_L's size driven by 1 mA. I_b1 is
-* added as an eighth of I_b2. The replica is a kit device of the bench's own,
-* because the extracted core keeps no follower_load subcircuit.
+* corner is read from a replica rppd of R_L's size driven by 1 mA, kept in the
+* bench because the extracted core is flat. I_b1 is added as an eighth of I_b2.
 
 .param gain_hi=1 gain_flip=1
 .param ramp=100n
