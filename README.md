@@ -32,9 +32,9 @@ layout/core.py, and every figure below is taken on its extracted netlist.
 ## 1. Results
 
 The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) of
-each row of the specification. Every figure was made by `signoff run signoff/beilna.toml` on the
-extracted core (Magic, capacitance only), with the supply network, gain_drv and the inductors
-from their SPICE netlists. The mismatch rows cover 30 fixed-seed samples at each corner.
+each row of the specification. Every figure was made by `signoff run signoff/beilna.toml` in
+`.ci/run` on a clean clone, on the extracted core (Magic, capacitance only), with the supply
+network, gain_drv and the inductors from their SPICE netlists. The mismatch rows cover 30 fixed-seed samples at each corner.
 
 | row | limit | worst | corner | tt |
 |---|---|---|---|---|
@@ -86,7 +86,8 @@ make signoff
 make test
 ```
 
-`.ci/run` installs what it uses, then calls `make test` and `make signoff`. While designing,
+`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 414 s of wall
+time on this machine (8 cores), with the Debian packages already in place. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted core, and
 `make gds` rebuilds build/gds/beilna_core.gds. Two targets run outside CI from
 design/beilna_design.toml, which adds the crossings of the ranges to the sign-off corners:
