@@ -61,7 +61,7 @@ network, gain_drv and the inductors from their SPICE netlists. The mismatch rows
 
 The drawn core passes `signoff run signoff/beilna_core.toml` (SIGNOFF PASS): no error in the
 kit's KLayout DRC deck, an LVS match, and the locked core_step row at every corner on the
-extracted core. Three own rows run once on the GDS and are listed below.
+extracted core. Three own rows of signoff/beilna.toml run once on the GDS and are listed below.
 
 | row | limit | figure |
 |---|---|---|
