@@ -6,6 +6,7 @@ beilna follower_step: small step through the Ld tank into the follower
 * the same instant and the overshoot is taken on that ratio.
 
 .param gain_hi=1 gain_flip=1
+.include netlists/beilna.spice
 .include benches/surroundings.spice
 
 Vsupply  vsupply  0        dc {vdd}

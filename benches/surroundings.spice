@@ -4,8 +4,6 @@
 * The including deck sets vsupply and the parameters gain_hi (starting level
 * of GAIN_HI) and gain_flip (its change).
 
-.include netlists/beilna.spice
-
 * bond wire
 Lbond    vsupply  bond     1n
 Rbond    bond     VDD      0.5
