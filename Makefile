@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup gds test signoff bench margins crossings plots clean
+.PHONY: all setup gds model ctrl test signoff bench margins crossings model-sweeps plots results clean
 
 all: gds test signoff
 
@@ -41,13 +41,29 @@ $(GDS): layout/core.py $(VENV)/.done
 	$(PYTHON) layout/core.py $@
 
 # ===========================================================================
+# Verilog-A model and logic
+# ===========================================================================
+
+OSDI := build/model/beilna.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/beilna.va
+	@mkdir -p $(dir $@)
+	openvaf model/beilna.va -o $@
+
+# reruns the stock flow and rewrites netlists/beilna_ctrl.spice
+ctrl: setup
+	python3 flow/run_flow.py --update-netlist
+
+# ===========================================================================
 # Tests and sign-off
 # ===========================================================================
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup gds
+signoff: setup gds model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -58,7 +74,7 @@ signoff: setup gds
 # While designing
 # ===========================================================================
 
-bench: setup gds
+bench: setup gds model
 	signoff sim signoff/beilna.toml $(BENCH) --corner $(CORNER)
 
 margins: setup

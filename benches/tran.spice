@@ -1,24 +1,45 @@
-beilna tran: -40 dBm tone with GAIN_HI changing during the run
+beilna tran: -40 dBm tone with the gain change passing through beilna_ctrl
 * ---------------------------------------------------------------------------
 * tran.spice  Transient gain in both modes across a gain change
 * ---------------------------------------------------------------------------
 * The EMF is 6.325 mV, so 3.162 mV reaches a matched input (-40 dBm in 50
 * ohm). Gain is 2 Vout/Vemf, as S21, from the peak-to-peak in each window.
+*
+* RST_N is held low through the operating point and released at 5 ns. The
+* logic takes up to three clock periods (49 ns) and the M2b gate filter
+* about 25 ns, so each window opens more than 3 T + 30 ns after its event:
+* the low-gain window after the reset release, the high-gain window after
+* GAIN_HI rises at 95 ns.
 
-.param gain_hi=1 gain_flip=30n
+.param gain_hi=0 gain_flip=95n
 .param emf=6.325m
-.include benches/fixture.spice
+.param period=16.276n
+.include netlists/beilna_top.spice
+.include benches/surroundings.spice
+
+Xdut     RFIN RFOUT VDD 0 IBIAS GAIN_HI VDDD 0 CLK RST_N beilna_top
 
 Vsupply  vsupply  0        dc {vdd}
 Vemf     emf      0        dc 0 sin(0 {emf} 2.14e9)
 Rsource  emf      RFIN     50
 Rload    RFOUT    0        50
 
+* digital supply through its own bond wire
+Vdigital vdigital 0        dc {vddd}
+Lbondd   vdigital bondd    1n
+Rbondd   bondd    VDDD     0.5
+
+* 61.44 MHz clock and reset, 100 ohm and 100 ps edges
+Vclock   clock_src 0       dc 0 pulse(0 {vddd} 2n 100p 100p {period/2-100p} {period})
+Rclock   clock_src CLK     100
+Vreset   reset_src 0       dc 0 pwl(0 0 5n 0 5.1n {vddd})
+Rreset   reset_src RST_N   100
+
 .control
-tran 5p 100n 0 5p
-meas tran emf_pp pp v(emf) from=20n to=30n
-meas tran hg_pp pp v(RFOUT) from=20n to=30n
-meas tran lg_pp pp v(RFOUT) from=90n to=100n
+tran 5p 185n 0 5p
+meas tran emf_pp pp v(emf) from=175n to=185n
+meas tran lg_pp pp v(RFOUT) from=84n to=94n
+meas tran hg_pp pp v(RFOUT) from=175n to=185n
 let gain_hg_db = db(hg_pp/emf_pp*2)
 let gain_lg_db = db(lg_pp/emf_pp*2)
 let step_db = gain_hg_db - gain_lg_db
