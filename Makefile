@@ -52,6 +52,13 @@ $(OSDI): model/beilna.va
 	@mkdir -p $(dir $@)
 	openvaf model/beilna.va -o $@
 
+# fit at tt on the extracted core, then sweep the model alone
+MODEL_CARD := build/model/bench_tt/spec/model/tt/beilna_fit.model
+
+model-sweeps: setup gds model
+	signoff sim signoff/beilna.toml model --corner tt --out build/model/bench_tt
+	PYTHONPATH=. $(PYTHON) model/sweep.py $(MODEL_CARD)
+
 # reruns the stock flow and rewrites netlists/beilna_ctrl.spice
 ctrl: setup
 	python3 flow/run_flow.py --update-netlist

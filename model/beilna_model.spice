@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* beilna_model.spice  Verilog-A model in the macro's pin order
+* ---------------------------------------------------------------------------
+* The including deck supplies the card `.model beilna_fit beilna ...` and
+* loads build/model/beilna.osdi from its .spiceinit.
+
+.subckt beilna RFIN RFOUT VDD VSS IBIAS GAIN_HI
+Nmodel   RFIN RFOUT VDD VSS GAIN_HI IBIAS beilna_fit
+.ends beilna
