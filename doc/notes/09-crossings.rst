@@ -384,3 +384,66 @@ The step bench ran its nominal sample alone at the crossings, so the false
 operating point of section 3 was not met again here. It stays listed as a
 hazard of the simulation at fs_cold, one sample in 300, outside every corner
 that CI runs.
+
+5. With the logic and the model
+-------------------------------
+
+Once beilna_ctrl joined the transient bench and the model bench was built,
+both were run once at the five crossings on the extracted core (``signoff
+sim design/beilna_design.toml tran --corner CROSSING`` and the same for
+model, now part of ``make crossings``). Every row held, and the figures are
+listed below. The model's S21 at 2.14 GHz matches the transistors' by the
+way it is fitted, so its band error is the figure that tells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+     - sf_hot
+     - fs_cold
+   * - transient gain, high gain
+     - 11 to 18 dB
+     - 13.75 dB
+     - 13.49 dB
+     - 15.47 dB
+     - 13.39 dB
+     - 15.25 dB
+   * - transient gain step
+     - 9 to 15 dB
+     - 12.17 dB
+     - 11.62 dB
+     - 12.16 dB
+     - 12.02 dB
+     - 12.13 dB
+   * - model S21, high gain
+     - 11 to 18 dB
+     - 13.80 dB
+     - 13.48 dB
+     - 15.53 dB
+     - 13.40 dB
+     - 15.27 dB
+   * - model gain step
+     - 9 to 15 dB
+     - 12.19 dB
+     - 11.63 dB
+     - 12.18 dB
+     - 12.03 dB
+     - 12.14 dB
+   * - model band error, high gain
+     - at most 1 dB
+     - 0.39 dB
+     - 0.35 dB
+     - 0.38 dB
+     - 0.12 dB
+     - 0.14 dB
+   * - model band error, low gain
+     - at most 1 dB
+     - 0.29 dB
+     - 0.30 dB
+     - 0.30 dB
+     - 0.10 dB
+     - 0.10 dB
