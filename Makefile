@@ -99,6 +99,12 @@ crossings: setup gds
 	  done; \
 	done
 
+# types doc/results.rst from the last sign-off run; RUN names that run
+RUN ?= make signoff in this checkout
+
+results: setup
+	$(PYTHON) doc/make_results.py build/signoff/beilna/spec/values.csv --run "$(RUN)" --out doc/results.rst
+
 plots: setup gds
 	$(PYTHON) doc/plots/plot_layout.py $(GDS) doc/plots/core_layout.png beilna_core
 	signoff sim signoff/beilna.toml sparam --corner tt

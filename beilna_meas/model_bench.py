@@ -154,9 +154,9 @@ Xdut     RFIN RFOUT VDD 0 IBIAS GAIN_HI beilna
 """
 
 
-def small_signal_deck(header, netlist, macro):
-    return transistor_head("operating point and S-parameters", header, netlist, macro) + f"""
-Vsupply  vsupply  0        dc {{vdd}}
+def sparameter_run(prefix):
+    """Ports, operating point and an .sp in each mode, written to PREFIX_*."""
+    return f"""Vsupply  vsupply  0        dc {{vdd}}
 Vin      RFIN     0        dc 0 ac 1 portnum 1 z0 50
 Vout     RFOUT    0        dc 0 ac 0 portnum 2 z0 50
 
@@ -165,21 +165,26 @@ let Rbase = 50
 
 op
 let supply_amps = -i(Vsupply)
-wrdata fit_op.dat v(IBIAS) supply_amps
+wrdata {prefix}_op.dat v(IBIAS) supply_amps
 
 * high gain
 sp lin {BAND_POINTS} {BAND_LOW:g} {BAND_HIGH:g} 0
-wrs2p fit_hg.s2p
+wrs2p {prefix}_hg.s2p
 
 * low gain
 alterparam gain_hi=0
 reset
 sp lin {BAND_POINTS} {BAND_LOW:g} {BAND_HIGH:g} 0
-wrs2p fit_lg.s2p
+wrs2p {prefix}_lg.s2p
 .endc
 
 .end
 """
+
+
+def small_signal_deck(header, netlist, macro):
+    return (transistor_head("operating point and S-parameters", header, netlist, macro)
+            + "\n" + sparameter_run("fit"))
 
 
 def tone_transient():
@@ -225,30 +230,7 @@ def model_deck(header, card):
 
 Xdut     RFIN RFOUT VDD 0 IBIAS GAIN_HI beilna
 
-Vsupply  vsupply  0        dc {{vdd}}
-Vin      RFIN     0        dc 0 ac 1 portnum 1 z0 50
-Vout     RFOUT    0        dc 0 ac 0 portnum 2 z0 50
-
-.control
-let Rbase = 50
-
-op
-let supply_amps = -i(Vsupply)
-wrdata model_op.dat v(IBIAS) supply_amps
-
-* high gain
-sp lin {BAND_POINTS} {BAND_LOW:g} {BAND_HIGH:g} 0
-wrs2p model_hg.s2p
-
-* low gain
-alterparam gain_hi=0
-reset
-sp lin {BAND_POINTS} {BAND_LOW:g} {BAND_HIGH:g} 0
-wrs2p model_lg.s2p
-.endc
-
-.end
-"""
+""" + sparameter_run("model")
 
 
 def simulate(folder, name, text):

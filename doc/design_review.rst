@@ -123,18 +123,20 @@ core, the model and the logic.
        operating point cannot clock its flops, so the step reads 0 dB.
      - high
      - netlists/beilna.spice stays the analog macro with a static GAIN_HI,
-       which every small-signal bench drives. The logic is planned to join
-       it in a second top used by the transient bench alone.
-     - rows gain_step, core_step and s21 on beilna; the second top waits
-       for beilna_ctrl (signoff/pending)
+       which every small-signal bench drives. The routed beilna_ctrl joins
+       it in netlists/beilna_top.spice, which the transient bench alone
+       uses.
+     - rows gain_step, core_step and s21 on beilna; rows function_tt,
+       function and function_step on beilna_top, every corner
    * - 14
      - The logic adds two to three clock periods and the gate filter about
        25 ns, so the transient windows would read mid-transition.
      - high
-     - The plan has the transient bench release reset near 5 ns and open
-       each window at least 3 T + 30 ns after its event.
-     - rows function_tt, function and function_step once beilna_ctrl is
-       in the transient bench (signoff/pending)
+     - The transient bench releases RST_N at 5 ns, starts in low gain,
+       raises GAIN_HI at 95 ns and reads its windows at 84 to 94 ns and
+       175 to 185 ns, each at least 3 T + 30 ns after its event.
+     - rows function_tt, function and function_step on beilna_top, every
+       corner; doc/notes/14-logic-timing.rst
    * - 15
      - The kit's cap_cmim takes its top plate as its first pin and LVS
        keeps the plates apart, while the first schematic named node a first

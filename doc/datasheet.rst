@@ -1,0 +1,402 @@
+==========================================================
+beilna, 2.11 to 2.17 GHz receive LNA on IHP SG13G2
+==========================================================
+
+1. Description
+==============
+
+beilna is a single-ended low-noise amplifier hard macro for the 2.11 to
+2.17 GHz receive band of a cellular transceiver. It gives 13 to 15.5 dB of
+gain into 50 ohm with a noise figure of 3.5 dB at worst, and a gain step near
+12 dB that leaves the input match in place. The supply is 1.14 to 1.26 V and
+the analog part draws 6.8 mW at the typical corner.
+
+The input stage is a power-constrained simultaneous noise and input match
+(PCSNIM) cascode, inductively degenerated, with a capacitor across the input
+device. A current-steering cascode pair moves three quarters of the signal
+current into a dump node in low gain. The drain tank drives a
+quasi-floating-gate (QFG) class-AB voltage follower, which sets the 50 ohm
+output. A bias mirror takes the 200 uA reference from IBIAS. The supply comes
+in through a bond wire and a damped cap_cmim decap, and a second RC section
+feeds the RF load. beilna_ctrl synchronises GAIN_HI to the baseband clock
+and drives the steering pair's gate driver.
+
+The block diagram is shown below.
+
+::
+
+                        VDD (bond wire)
+                          |
+                   supply: Rs, damped decap, Rf, C_f
+                          |  VDD_rf                      VDD_chip
+                          |                                 |
+    RFIN --Cin--Lg--+-- M1 (Cex, Ls) --+-- M2a --- drain tank (Ld, Cd, Rdamp)
+                    |                  |              |
+               bias mirror             +-- M2b --- dump (R_dump, C_dump)
+                    ^                        ^        |
+                  IBIAS                  gain_drv   Cc1
+                                             ^        |
+    GAIN_HI --> beilna_ctrl (VDDD, CLK, RST_N)      QFG follower --Cout--> RFOUT
+
+Every MOS device is sg13_lv, every resistor rppd or rhigh and every capacitor
+cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10 at 2.14 GHz and
+stay outside the drawn core, which holds the cascode, the steering pair, the
+bias mirror and the follower.
+
+2. Ports
+========
+
+The ports of beilna_top, the macro with its gain logic, are listed below.
+beilna, the analog macro alone, has the first six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 26 40
+
+   * - port
+     - direction
+     - level
+     - function
+   * - RFIN
+     - input
+     - 0 V DC, 50 ohm
+     - RF input, AC-coupled on chip
+   * - RFOUT
+     - output
+     - 0 V DC, 50 ohm
+     - RF output, AC-coupled on chip
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+     - analog supply and ground
+   * - IBIAS
+     - input
+     - current into the pin
+     - 200 uA bias reference
+   * - GAIN_HI
+     - input
+     - CMOS, asynchronous
+     - 1 selects high gain, 0 low gain
+   * - VDDD, VSSD
+     - supply
+     - 1.14 to 1.26 V
+     - digital supply and ground of beilna_ctrl
+   * - CLK
+     - input
+     - CMOS, VDDD levels
+     - 61.44 MHz baseband clock
+   * - RST_N
+     - input
+     - CMOS, VDDD levels
+     - reset, active low, forces low gain
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - condition
+     - least
+     - typical
+     - greatest
+   * - supply VDD and VDDD
+     - 1.14 V
+     - 1.2 V
+     - 1.26 V
+   * - temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - IBIAS
+     -
+     - 200 uA
+     -
+   * - CLK
+     -
+     - 61.44 MHz
+     -
+   * - source and load
+     -
+     - 50 ohm
+     -
+
+Sign-off runs at the four corners below. Slow devices meet the low supply and
+fast devices the high one, with the passives' worst and best cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.14 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - slow
+     - 1.14 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - fast
+     - 1.26 V
+     - -20 C
+     - bcs
+
+4. Electrical characteristics
+=============================
+
+The table below holds every row of the sign-off at each corner. It was typed
+by ``doc/make_results.py`` from the values of the run named at its head. The
+column "taken on" says what each figure was simulated on: "extracted" means
+the Magic extraction of the drawn core (capacitance only) with the supply
+network, gain_drv, the inductors and beilna_ctrl from their netlists, "model"
+the Verilog-A model fitted at that corner, "RTL, Icarus" the logic
+simulation and "routed, OpenROAD" the stock flow's routed block. The
+mismatch rows give the least and greatest of 30 fixed-seed samples and their
+sigma. signoff prints these rows as "met on the schematic" because the
+supply network, gain_drv and the inductors stay schematic. The core in each
+of them is the extracted one.
+
+.. include:: results.rst
+
+IIP3 is a stretch row and gates nothing. Power is taken on VDD alone
+(section 9).
+
+5. Gain control
+===============
+
+beilna_ctrl samples GAIN_HI through two flops on CLK and then registers it,
+so a change of GAIN_HI reaches gain_drv on the third rising edge after it is
+first sampled. RST_N clears a two-flop reset synchroniser asynchronously,
+and the synchroniser clears the three gain flops, so reset forces low gain at
+once and releases on the second edge after RST_N rises. The timing is listed
+below, with T = 16.28 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - response
+   * - GAIN_HI changes
+     - GAIN_Q follows after 2 T to 3 T, then the M2b gate filter settles in about 25 ns
+   * - RST_N falls
+     - GAIN_Q low within 1 ns, no clock needed
+   * - RST_N rises
+     - gain flops sample from the third edge, GAIN_Q can rise on the fifth
+
+In ngspice at tt (routed netlist on the kit's standard-cell subcircuits),
+GAIN_Q followed a GAIN_HI change 48.3 ns later. The logic's figures come from
+``signoff run signoff/beilna.toml`` (benches logic_sim and logic_flow) and
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - taken on
+   * - failed checks, 20000 random cycles, 284 resets in mid-run
+     - 0 of 40286
+     - RTL, Icarus
+   * - outputs unknown after reset
+     - 0 of 52 checks
+     - RTL, Icarus
+   * - routing and antenna violations
+     - 0
+     - routed, OpenROAD
+   * - worst setup slack, slow and fast, 5 % derate
+     - 1.56 ns (slow)
+     - routed, OpenROAD
+   * - worst hold slack, slow and fast, 5 % derate
+     - 0.106 ns (fast)
+     - routed, OpenROAD
+   * - cells, area
+     - 16, 372 um2
+     - routed, OpenROAD
+
+The setup slack is that of the 2 ns bound placed on the asynchronous inputs
+and on GAIN_Q, which feeds gain_drv without a clock. The paths between flops
+have about 15 ns of slack.
+
+6. Mismatch
+===========
+
+The gain step and the high-gain S21 are run under 30 fixed-seed mismatch
+samples at each sign-off corner on the extracted core (rows
+gain_step_mismatch and s21_mismatch in section 4). Every sample lies in both
+rows. At tt the high-gain S21 has a sigma of 0.353 dB, 0.003 dB over the
+0.35 dB that the design aims at. The split of the variance by instance, and
+the changes it led to, are in doc/notes/08-mismatch-split.rst.
+
+7. Crossings
+============
+
+Each block's shortest benches were run once at five crossings of the ranges,
+outside CI, with ``make crossings``: ff at 85 C and 1.14 V with wcs passives,
+ss at -20 C and 1.14 V with bcs passives, ff at -20 C and 1.26 V with wcs
+passives, sf at 85 C and 1.14 V, and fs at -20 C and 1.26 V. Every row held
+on the extracted core, the transient bench with beilna_ctrl and the model
+bench included. The least margins are listed below, and every figure is in
+doc/notes/09-crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - least margin
+     - crossing
+   * - S21, high gain
+     - 11 to 18 dB
+     - 13.40 dB
+     - sf_hot
+   * - gain step
+     - 9 to 15 dB
+     - 11.63 dB
+     - ss_cold_bcs
+   * - NF, high gain
+     - at most 4.5 dB
+     - 3.28 dB
+     - ff_hot_low
+   * - worst S11, both modes
+     - at most -8 dB
+     - -15.4 dB
+     - ss_cold_bcs
+   * - worst S22, both modes
+     - at most -10 dB
+     - -13.0 dB
+     - ff_cold_wcs
+   * - transient gain step, with beilna_ctrl
+     - 9 to 15 dB
+     - 11.62 dB
+     - ss_cold_bcs
+   * - model band error, high gain
+     - at most 1 dB
+     - 0.39 dB
+     - ff_hot_low
+
+8. Behavioural model
+====================
+
+model/beilna.va is a unilateral Verilog-A two-port, compiled by OpenVAF. In
+each gain mode it has an input impedance (a resistance with a series L or C),
+a source a v_lim tanh(v_in / v_lim) + k_s (V_DD - V_DD0) and an output
+impedance of the same form, and it draws the macro's supply current. GAIN_HI
+selects the parameter set. The model bench fits the parameters at each
+corner from block runs on the extracted core: an .sp at 2.14 GHz in each mode
+gives Z_in, Z_out and a, an .ac from the supply source gives k_s, and a
+-20 dBm tone gives v_lim from the compression it causes. The model is then
+simulated in the same fixture. Its S21 at 2.14 GHz matches the transistors'
+within 1e-4 dB by construction, so the bench also holds its S21 across the
+band to the transistors' (rows model_band and model_band_lg, note 13).
+
+The parameters fitted at tt are listed below (``make model-sweeps``, which
+runs the model bench at tt on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - high gain
+     - low gain
+   * - input, R and series element
+     - 45.4 ohm, 14.8 pF
+     - 50.0 ohm, 8.74 pF
+   * - a
+     - 9.47
+     - 2.22
+   * - v_lim
+     - 47.6 mV
+     - 198 mV
+   * - output, R and series element
+     - 35.8 ohm, 0.237 nH
+     - 36.0 ohm, 0.208 nH
+   * - k_s
+     - 0.0090
+     - 0.0102
+   * - compression of the transistors at -20 dBm
+     - 0.81 dB
+     - 0.06 dB
+
+The two sweeps below run on the model alone with the tt card
+(``make model-sweeps``, model/sweep.py) and are records, not sign-off rows.
+In the compression sweep the available input power goes from -40 to 0 dBm at
+2.14 GHz. The input 1 dB compression point is -19.0 dBm in high gain and
+-7.1 dBm in low gain. The low-gain figure extrapolates a compression of
+0.06 dB and is the less certain of the two.
+
+.. image:: plots/model_compression.png
+   :width: 480
+
+In the supply-ripple sweep a tone of 1 to 100 mV at 2.14 GHz is applied at
+the supply source with RFIN quiet. The output rises in proportion, 45.6 dB
+below the tone in high gain and 44.5 dB in low gain, which matches the
+transistors' supply rejection at tt.
+
+.. image:: plots/model_supply.png
+   :width: 480
+
+9. Power
+========
+
+The analog supply draws 5.64 mA at tt (6.76 mW from 1.2 V, the startup
+bench), of which the class-AB follower takes 21.6 %. The power row is held
+at tt alone. beilna_ctrl's VDDD current was not simulated.
+
+10. Layout
+==========
+
+The drawn core measures 15407 um2 (bounding box). layout/core.py places the
+kit's PCells one at a time. The RF path runs west to east, the follower sits
+in its own substrate ring, and the PMOS mirror row in one NWell sets most of
+the height. The core is clean under the kit's KLayout DRC deck and matches
+its schematic in signoff's LVS and in the kit's KLayout LVS deck. The matched
+pairs and their arrangement are listed in the README.
+
+.. image:: plots/core_layout.png
+   :width: 480
+
+The S-parameters at tt on the extracted core are shown below (``make plots``).
+
+.. image:: plots/sparam_tt.png
+   :width: 560
+
+11. Verification status
+=======================
+
+``signoff run signoff/beilna.toml`` and ``signoff run
+signoff/beilna_core.toml`` run in CI. Four faults are planted in copies of
+the project and each must be caught, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - caught by
+   * - driver_skips_restoring_inverter
+     - M2b's gate driver takes the input inverter's output
+     - gain_step
+   * - follower_ring_without_ties
+     - the follower's ring is drawn with well ties
+     - latchup_tie_distance
+   * - damping_resistor_not_rescaled
+     - Rdamp widened to 2 um but kept 0.8 um long
+     - model_gain (the model's own high-gain S21)
+   * - reset_release_not_synchronised
+     - RST_N clears the gain flops directly
+     - logic_bench

@@ -9,7 +9,11 @@ input match stays put. The supply enters through a bond wire, a series rppd and 
 decap, and a second RC section feeds the RF load. Every device is sg13_lv MOS, rppd, rhigh or
 cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10, outside the core. The core
 (cascode, steering pair, bias mirror and follower) is drawn from the kit's PCells by
-layout/core.py, and every figure below is taken on its extracted netlist.
+layout/core.py, and every transistor figure below is taken on its extracted netlist.
+beilna_ctrl, a small synchronous block on the digital supply, synchronises GAIN_HI to the
+61.44 MHz baseband clock. A Verilog-A model, fitted at each corner from block runs on the
+extracted core, carries the gain, port impedances, compression and supply coupling of each mode.
+The datasheet is doc/datasheet.rst.
 
 ```
  VDD --bond wire--Rs--+--VDD_chip--Rf--+--VDD_rf
@@ -57,6 +61,10 @@ network, gain_drv and the inductors from their SPICE netlists. The mismatch rows
 | start-up settling | at most 1000 ns | 301 ns | ss_cold | 173 ns |
 | idle output, peak to peak | at most 1 mV | 5.3e-8 mV | ss_cold | 8.3e-10 mV |
 | follower step overshoot | at most 25 % | 0.87 % | ff_cold | 0.68 % |
+| model S21 less transistor S21 at 2.14 GHz, both modes (model) | at most 1 dB | 4.2e-5 dB | ss_cold | 3.7e-5 dB |
+| model's own S21, high gain (model) | 11 to 18 dB | 13.13 dB | ss_hot | 14.45 dB |
+| model's own gain step (model) | 9 to 15 dB | 11.82 dB | ss_cold | 12.13 dB |
+| model S21 against the transistors over the band, both modes (model) | at most 1 dB | 0.38 dB | ss_hot | 0.13 dB |
 | noise-figure arithmetic on a 6 dB pad (own row) | at most 0.02 dB | 1.4e-6 dB | ss_hot | |
 
 The drawn core passes `signoff run signoff/beilna_core.toml` (SIGNOFF PASS): no error in the
@@ -69,10 +77,22 @@ extracted core. Three own rows of signoff/beilna.toml run once on the GDS and ar
 | wide-line spacing violations, Metal1 to Metal5 and TopMetal2 | 0 | 0 |
 | mismatches of the kit's KLayout LVS deck against a CDL view | 0 | 0 |
 
+The transient rows run on netlists/beilna_top.spice, where the routed beilna_ctrl (the kit's
+standard-cell subcircuits on VDDD) drives gain_drv, with CLK running and RST_N released at 5 ns.
+The model's S21 at 2.14 GHz equals the transistors' by the way it is fitted, so two own rows hold
+it to the transistors across the band as well (doc/notes/13-model-fit.rst). The logic's rows run
+once, from the same configuration, and are listed below.
+
+| row | limit | figure |
+|---|---|---|
+| failed checks of the self-checking Icarus bench (RTL) | 0 | 0 of 40286 checks |
+| outputs unknown after reset, Icarus (RTL) | 0 | 0 of 52 checks |
+| routing and antenna violations of the stock OpenROAD flow (routed) | 0 | 0 |
+| worst setup slack, slow and fast, 5 % derate (routed) | at least 0 ns | 1.56 ns (slow) |
+| worst hold slack, slow and fast, 5 % derate (routed) | at least 0 ns | 0.106 ns (fast) |
+
 The S21 spread stays 0.003 dB over the 0.35 dB that the design aims at (doc/notes/08), while
-every sample lies at least 1.5 dB inside the row. The rows of the Verilog-A model and of
-beilna_ctrl and its flow wait for parts that are not built yet, and are listed in
-signoff/pending, which CI prints. `make plots` draws the S-parameters at tt on the extracted core
+every sample lies at least 1.5 dB inside the row. `make plots` draws the S-parameters at tt on the extracted core
 in doc/plots/sparam_tt.png and the drawn core in doc/plots/core_layout.png.
 
 ## 2. Use
@@ -89,18 +109,24 @@ make test
 `.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 414 s of wall
 time on this machine (8 cores), with the Debian packages already in place. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted core, and
-`make gds` rebuilds build/gds/beilna_core.gds. Two targets run outside CI from
+`make gds` rebuilds build/gds/beilna_core.gds. `make model` compiles model/beilna.va with
+OpenVAF, `make ctrl` reruns the stock flow and rewrites netlists/beilna_ctrl.spice (the
+logic_flow bench fails while the committed netlist differs from the routed one), and
+`make model-sweeps` fits the model at tt and runs its compression and supply-ripple sweeps
+(model/sweep.py, plots in doc/plots/). Two targets run outside CI from
 design/beilna_design.toml, which adds the crossings of the ranges to the sign-off corners:
 `make margins` prints every stack's headroom at ss_cold on the schematic, and `make crossings`
 runs each block's shortest benches at the five crossings (doc/notes/09-crossings.rst).
 
-The project needs the sign-off command `signoff`, with ngspice 45 and the IHP SG13G2 kit under
+The project needs the sign-off command `signoff`, with ngspice 45, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD and the stock OpenROAD flow scripts under $FLOW_HOME, and the IHP SG13G2 kit under
 $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in signoff/pending.
 
 ## 3. Ports
 
-The macro's ports are listed below.
+The ports of beilna_top are listed below. The analog macro beilna has the first six, with
+GAIN_HI driving gain_drv directly, and every small-signal bench uses it.
 
 | port | direction | level | function |
 |---|---|---|---|
@@ -108,7 +134,10 @@ The macro's ports are listed below.
 | RFOUT | out | 0 V DC, 50 ohm | RF output, AC-coupled on chip |
 | VDD, VSS | supply | 1.14 to 1.26 V | analog supply and ground |
 | IBIAS | in | current into the pin | 200 uA reference from the bench |
-| GAIN_HI | in | CMOS, VDD levels | 1 selects high gain, 0 low gain |
+| GAIN_HI | in | CMOS, asynchronous | 1 selects high gain, 0 low gain, three CLK cycles later |
+| VDDD, VSSD | supply | 1.14 to 1.26 V | digital supply and ground of beilna_ctrl |
+| CLK | in | CMOS, VDDD levels | 61.44 MHz baseband clock |
+| RST_N | in | CMOS, VDDD levels | reset, asserted low at once, released on CLK, forces low gain |
 
 ## 4. Layout
 
@@ -150,17 +179,27 @@ beside the device.
 | netlists/inductor_q10.spice | lumped inductor with its series resistance for Q = 10 at 2.14 GHz |
 | netlists/gain_drv.spice | three inverters on VDD_rf and the RC on the M2b gate |
 | netlists/beilna.spice | the macro: core, input network, drain tank, supply, gain_drv, Cout |
+| netlists/beilna_ctrl.spice | the routed beilna_ctrl, typed out by flow/verilog_to_spice.py (generated) |
+| netlists/beilna_top.spice | beilna with beilna_ctrl, used by the tran bench alone |
+| rtl/beilna_ctrl.sv | gain pin synchroniser and register, with its reset synchroniser |
+| benches/logic/ | self-checking Icarus bench, reset test and logic_sim.py |
+| flow/ | stock OpenROAD flow configuration, SDC, run_flow.py and verilog_to_spice.py |
+| model/ | Verilog-A model, its wrapper in the macro's pin order and the sweeps |
 | layout/core.py | the drawn core, written to build/gds/beilna_core.gds |
 | layout/rules.py | own measure of LU.b and the wide-line spacing on the GDS |
 | layout/cdl.py, layout/kit_lvs.py | CDL view of the core and the run of the kit's KLayout LVS deck |
 | benches/*.spice | plain ngspice testbenches around benches/fixture.spice |
-| beilna_meas/ | measurement code of the sparam and iip3 benches (Python, numpy, scipy, scikit-rf) |
+| beilna_meas/ | measurement code of the sparam and iip3 benches, the model's fit and its bench (Python, numpy, scipy, scikit-rf) |
 | signoff/ | the locked limits, both configurations and the pending list |
 | design/beilna_design.toml | margins and crossings, outside the sign-off |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/) |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, plots and their scripts |
 
-Two faults are planted by signoff in a copy of the project and must be caught. In
+Four faults are planted by signoff in a copy of the project and must be caught. In
 tests/faults/driver_skips_restoring_inverter.patch the M2b gate driver takes the wrong inverter,
 which the gain_step row catches. In tests/faults/follower_ring_without_ties.patch the follower
-ring is drawn with well ties, which the LU.b row catches.
+ring is drawn with well ties, which the LU.b row catches. In
+tests/faults/damping_resistor_not_rescaled.patch Rdamp is widened without being lengthened, and
+the model's own high-gain S21 (row model_gain) falls out of its range. In
+tests/faults/reset_release_not_synchronised.patch RST_N clears the gain flops directly, which the
+logic bench catches.
