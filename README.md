@@ -38,7 +38,8 @@ The datasheet is doc/datasheet.rst.
 The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) of
 each row of the specification. Every figure was made by `signoff run signoff/beilna.toml` in
 `.ci/run` on a clean clone, on the extracted core (Magic, capacitance only), with the supply
-network, gain_drv and the inductors from their SPICE netlists. The mismatch rows cover 30 fixed-seed samples at each corner.
+network, gain_drv and the inductors from their SPICE netlists, and in the transient rows the routed
+beilna_ctrl on the kit's standard-cell subcircuits. The mismatch rows cover 30 fixed-seed samples at each corner.
 
 | row | limit | worst | corner | tt |
 |---|---|---|---|---|
@@ -56,13 +57,13 @@ network, gain_drv and the inductors from their SPICE netlists. The mismatch rows
 | IIP3 (stretch) | at least -10 dBm | | | -9.62 dBm |
 | follower's share of the current (reported) | | | | 21.6 % |
 | core area, bounding box (reported) | | | | 15407 um2 |
-| transient gain, -40 dBm tone | 11 to 18 dB | 13.09 dB | ss_hot | 14.44 dB |
-| transient gain step | 9 to 15 dB | 11.77 dB | ss_cold | 12.10 dB |
+| transient gain, -40 dBm tone, with beilna_ctrl | 11 to 18 dB | 13.09 dB | ss_hot | 14.44 dB |
+| transient gain step, with beilna_ctrl | 9 to 15 dB | 11.79 dB | ss_cold | 12.12 dB |
 | start-up settling | at most 1000 ns | 301 ns | ss_cold | 173 ns |
 | idle output, peak to peak | at most 1 mV | 5.3e-8 mV | ss_cold | 8.3e-10 mV |
 | follower step overshoot | at most 25 % | 0.87 % | ff_cold | 0.68 % |
 | model S21 less transistor S21 at 2.14 GHz, both modes (model) | at most 1 dB | 4.2e-5 dB | ss_cold | 3.7e-5 dB |
-| model's own S21, high gain (model) | 11 to 18 dB | 13.13 dB | ss_hot | 14.45 dB |
+| model's own S21, high gain (model) | 11 to 18 dB | 13.14 dB | ss_hot | 14.45 dB |
 | model's own gain step (model) | 9 to 15 dB | 11.82 dB | ss_cold | 12.13 dB |
 | model S21 against the transistors over the band, both modes (model) | at most 1 dB | 0.38 dB | ss_hot | 0.13 dB |
 | noise-figure arithmetic on a 6 dB pad (own row) | at most 0.02 dB | 1.4e-6 dB | ss_hot | |
@@ -92,7 +93,8 @@ once, from the same configuration, and are listed below.
 | worst hold slack, slow and fast, 5 % derate (routed) | at least 0 ns | 0.106 ns (fast) |
 
 The S21 spread stays 0.003 dB over the 0.35 dB that the design aims at (doc/notes/08), while
-every sample lies at least 1.5 dB inside the row. `make plots` draws the S-parameters at tt on the extracted core
+every sample lies at least 1.5 dB inside the row. In that run both configurations end in SIGNOFF PASS, with the four
+planted faults caught, and signoff/pending lists nothing. `make plots` draws the S-parameters at tt on the extracted core
 in doc/plots/sparam_tt.png and the drawn core in doc/plots/core_layout.png.
 
 ## 2. Use
@@ -106,7 +108,7 @@ make signoff
 make test
 ```
 
-`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 414 s of wall
+`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 525 s of wall
 time on this machine (8 cores), with the Debian packages already in place. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted core, and
 `make gds` rebuilds build/gds/beilna_core.gds. `make model` compiles model/beilna.va with
