@@ -379,8 +379,12 @@ The S-parameters at tt on the extracted core are shown below (``make plots``).
 =======================
 
 ``signoff run signoff/beilna.toml`` and ``signoff run
-signoff/beilna_core.toml`` run in CI. Four faults are planted in copies of
-the project and each must be caught, as listed below.
+signoff/beilna_core.toml`` run in CI. In the run of section 4 both ended in
+SIGNOFF PASS (35 of 35 rows of beilna, DRC, LVS and core_step of
+beilna_core), and signoff/pending lists nothing. ``signoff run --release``
+on both configurations, run on the commit that added this table, also ended
+in SIGNOFF PASS. Four faults are planted in copies of the project, and each
+was caught in both runs, as listed below.
 
 .. list-table::
    :header-rows: 1

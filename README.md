@@ -94,7 +94,8 @@ once, from the same configuration, and are listed below.
 
 The S21 spread stays 0.003 dB over the 0.35 dB that the design aims at (doc/notes/08), while
 every sample lies at least 1.5 dB inside the row. In that run both configurations end in SIGNOFF PASS, with the four
-planted faults caught, and signoff/pending lists nothing. `make plots` draws the S-parameters at tt on the extracted core
+planted faults caught, and signoff/pending lists nothing. `signoff run --release` on both
+configurations also ends in SIGNOFF PASS. `make plots` draws the S-parameters at tt on the extracted core
 in doc/plots/sparam_tt.png and the drawn core in doc/plots/core_layout.png.
 
 ## 2. Use
