@@ -198,8 +198,9 @@ below, with T = 16.28 ns.
    * - RST_N rises
      - gain flops sample from the third edge, GAIN_Q can rise on the fifth
 
-In ngspice at tt (routed netlist on the kit's standard-cell subcircuits),
-GAIN_Q followed a GAIN_HI change 48.3 ns later. The logic's figures come from
+In a deck of the routed netlist alone on the kit's standard-cell subcircuits,
+run once in ngspice at tt while designing and not kept in the project, GAIN_Q
+followed a GAIN_HI change 48.3 ns later. The logic's figures come from
 ``signoff run signoff/beilna.toml`` (benches logic_sim and logic_flow) and
 are listed below.
 

@@ -5,9 +5,10 @@ Seen
   The transient bench of the analog macro changed GAIN_HI at 30 ns and read
   the low gain from 90 to 100 ns. With beilna_ctrl ahead of gain_drv, a
   change reaches GAIN_Q two to three clock periods after it happens, and
-  after a reset the synchroniser holds low gain for two more edges. In
-  ngspice (routed netlist, tt) GAIN_Q followed GAIN_HI 48.3 ns later, and
-  after the release of RST_N it rose on the fifth edge.
+  after a reset the synchroniser holds low gain for two more edges. In a
+  deck of the routed netlist alone, run once in ngspice at tt and not kept,
+  GAIN_Q followed GAIN_HI 48.3 ns later, and after the release of RST_N it
+  rose on the fifth edge.
 
 Cause
   A gain change now waits for up to 3 T (49 ns at 61.44 MHz) in the logic
