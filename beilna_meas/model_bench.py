@@ -142,16 +142,20 @@ def write_macro(folder):
 # Decks
 # ---------------------------------------------------------------------------
 
-def transistor_head(title, header, netlist, macro):
-    return f"""beilna model fit: {title}
-.include {header}
-.include {netlist}
-.include {macro}
+def fixture_head(title, includes):
+    """Title, the given includes and the macro's fixture with Xdut."""
+    lines = "\n".join(f".include {path}" for path in includes)
+    return f"""{title}
+{lines}
 .param gain_hi=1 gain_flip=1
 .include {SURROUNDINGS}
 
 Xdut     RFIN RFOUT VDD 0 IBIAS GAIN_HI beilna
 """
+
+
+def transistor_head(title, header, netlist, macro):
+    return fixture_head(f"beilna model fit: {title}", [header, netlist, macro])
 
 
 def sparameter_run(prefix):
@@ -221,16 +225,9 @@ save RFOUT
 
 
 def model_deck(header, card):
-    return f"""beilna model: S-parameters of the fitted model
-.include {header}
-.include {card}
-.include {MODEL_SUBCKT}
-.param gain_hi=1 gain_flip=1
-.include {SURROUNDINGS}
-
-Xdut     RFIN RFOUT VDD 0 IBIAS GAIN_HI beilna
-
-""" + sparameter_run("model")
+    return (fixture_head("beilna model: S-parameters of the fitted model",
+                         [header, card, MODEL_SUBCKT])
+            + "\n" + sparameter_run("model"))
 
 
 def simulate(folder, name, text):

@@ -67,26 +67,24 @@ save RFOUT
 """
 
 
-def compression_runs():
+def tone_runs(kind, parameter, values, scale):
+    """One transient a mode and value, with PARAMETER set to value * scale."""
     runs, files = [], {}
     for mode, level in MODE_LEVELS.items():
-        for index, power in enumerate(POWERS_DBM):
-            name = f"compression_{mode}_{index:02d}.dat"
-            runs += [f"alterparam gain_hi={level}", f"alterparam emf={model_bench.emf_volts(power):.6e}",
+        for index, value in enumerate(values):
+            name = f"{kind}_{mode}_{index:02d}.dat"
+            runs += [f"alterparam gain_hi={level}", f"alterparam {parameter}={scale(value):.6e}",
                      "reset", model_bench.tone_transient(), f"wrdata {name} v(RFOUT)"]
-            files[mode, power] = name
+            files[mode, value] = name
     return runs, files
+
+
+def compression_runs():
+    return tone_runs("compression", "emf", POWERS_DBM, model_bench.emf_volts)
 
 
 def supply_runs():
-    runs, files = [], {}
-    for mode, level in MODE_LEVELS.items():
-        for index, ripple in enumerate(RIPPLES_MV):
-            name = f"supply_{mode}_{index:02d}.dat"
-            runs += [f"alterparam gain_hi={level}", f"alterparam ripple={ripple * 1e-3:.6e}",
-                     "reset", model_bench.tone_transient(), f"wrdata {name} v(RFOUT)"]
-            files[mode, ripple] = name
-    return runs, files
+    return tone_runs("supply", "ripple", RIPPLES_MV, lambda ripple: ripple * 1e-3)
 
 
 COMPRESSION_SOURCES = f"""Vsupply  vsupply  0        dc {{vdd}}
