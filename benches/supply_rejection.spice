@@ -20,7 +20,15 @@ meas ac rejection_hg_db find rejection_hg at=2.14e9
 meas ac onchip_low find onchip_db at=10e6
 meas ac onchip_peak max onchip_db from=10e6 to=10e9
 let peaking_db = onchip_peak - onchip_low
-print peaking_db rejection_hg_db
+
+* the two paths that add at the output
+* bounce_db is the die's VSS against the source, rf_supply_db vdd_rf against
+* the die's VSS; they add with a phase that only the circuit gives.
+let bounce = -db(v(VSS))
+let rf_supply = -db(v(xdut.vdd_rf) - v(VSS))
+meas ac bounce_db find bounce at=2.14e9
+meas ac rf_supply_db find rf_supply at=2.14e9
+print peaking_db rejection_hg_db bounce_db rf_supply_db
 set rejection_hg_value = "$&rejection_hg_db"
 
 * low gain
