@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup gds model ctrl test signoff bench margins crossings sensitivity model-sweeps plots results clean
+.PHONY: all setup gds model ctrl test signoff bench margins crossings sensitivity supply-sweep model-sweeps plots results clean
 
 all: gds test signoff
 
@@ -122,6 +122,17 @@ sensitivity: setup gds model
 	    grep '^row' $$out.log | sed "s/^/$$variant $$run: /" || { cat $$out.log; exit 1; }; \
 	  done; \
 	done
+
+# the decap, feed and filter against peaking, rejection and drop, on the
+# schematic supply around the extracted core (plates hf,bulk,f,dump, then
+# Rs, R_d, Rf and Rdump in ohm), outside CI
+SUPPLY_CASES ?= 13,8,6,1,2.0,4.0,5.0,5.0 2,4,5,1,2.9,8.0,4.0,5.0 2,4,5,1,2.0,8.0,4.0,5.0 \
+  2,4,5,1,1.5,8.0,4.0,5.0 2,4,5,1,2.9,4.0,4.0,5.0 2,4,5,1,2.9,12.0,4.0,5.0 \
+  2,4,5,1,2.9,8.0,5.0,5.0 3,5,3,1,2.9,8.0,4.0,5.0 2,2,5,1,2.9,8.0,4.0,5.0 \
+  2,4,2,1,2.9,8.0,4.0,5.0 1,2,3,1,2.9,8.0,4.0,5.0
+
+supply-sweep: setup gds
+	$(PYTHON) design/supply/sweep.py $(SUPPLY_CASES)
 
 # types doc/results.rst from the last sign-off run; RUN names that run
 RUN ?= make signoff in this checkout
