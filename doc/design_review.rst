@@ -13,7 +13,11 @@ to 15 from a review of the first circuit and of the plan for the drawn
 core, the model and the logic, and findings 16 to 25 from a review of the
 signed-off macro and of the plan for drawing all of it in its package.
 Findings 19, 21 and 22 belong to the model and power-down work that follows
-the drawn macro, and their rows are not built yet.
+the drawn macro, and their rows are not built yet. Findings 26 to 30 belong
+to the differential variant, which is not built yet, and are kept in the plan
+alone. Findings 31 to 40 came from a review of the drawn macro and of the
+plan for a lean macro, and one (40) from running the iip3 deck at four more
+tone levels.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +231,79 @@ the drawn macro, and their rows are not built yet.
      - The README and datasheet give each spread with the run and seeds that
        made it, and no wider claim.
      - the README and datasheet
+   * - 31
+     - The macro held 172,330 um2 of MIM, 98.6 percent of the kit's
+       recommended total for a whole chip (MIM.gR), while in the package the
+       supply rejection is set by the ground bounce, not by the decap.
+     - high
+     - The decap was resized for damping alone: 12 plates (2 C_hf, 4 C_bulk,
+       5 C_f, 1 C_dump), and the macro redrawn around them.
+     - rows macro_mim_area (at most 87,400 um2) and macro_area (at most
+       180,000 um2); supply_rejection and decap_peaking at every corner;
+       doc/notes/25-supply-for-the-package.rst
+   * - 32
+     - IIP3 fell to -10.20 dBm at tt once the macro was extracted, with no
+       attempt on the drawn macro and 5 mW of the power budget unused.
+     - medium
+     - Three recorded attempts on the follower, with the other rows'
+       margins named.
+     - row iip3; doc/notes/07-iip3-stretch.rst
+   * - 33
+     - The input match holds the RFIN and LS_RTN wires, and S11 moved by up
+       to 6 dB when the wires were varied, but no pad order was given.
+     - medium
+     - The pad order (a VSS pad between RFIN and LS_RTN, VDD beside a VSS
+       pad) with its reason in the README's package table.
+     - ``make sensitivity``; doc/notes/15-package-ground.rst
+   * - 34
+     - The die's VSS pad count was chosen with the 2 ohm feed and not
+       counted again.
+     - low
+     - The count was taken again on the resized feed.
+     - ``make sensitivity`` pad-count variants; supply rows at every corner
+   * - 35
+     - Rs three times as long drops 50.8 mV with Rf at 5.4 mA and takes M7
+       and M1 under 0.1 V over V_dsat at ss_cold.
+     - high
+     - Rs and Rf sized from their drop at ss_cold at 7.5 mA (9 mW), and
+       M7's margin restored before Rs grew.
+     - ``make margins`` at ss_cold; doc/notes/05-headroom-ss-cold.rst
+   * - 36
+     - The split first checked (3, 5, 3 and 1 plates) gave C_bulk 1.67
+       times C_hf, and three C_hf plates at twice take 13 plates.
+     - medium
+     - The split 2, 4, 5 and 1.
+     - ``make supply-sweep``; row macro_mim_area
+   * - 37
+     - With the smaller decap the vdd_rf path comes within a few dB of the
+       bounce term, and in phase the two give 14.4 dB by a lumped estimate.
+     - medium
+     - The supply bench prints the bounce term (bounce_db) and the vdd_rf
+       term (rf_supply_db) beside the rejection, and the target of 18 dB is
+       taken on the extracted macro.
+     - rows supply_rejection and macro_supply_rejection at every corner
+   * - 38
+     - Limits of 12.5 dB on every S21 sample and 3.4 dB on NF for the
+       linearity attempts could fail on the decap change alone.
+     - medium
+     - Every sample at least 12 dB and NF at most 3.5 dB.
+     - rows s21_mismatch and nf; doc/notes/07-iip3-stretch.rst
+   * - 39
+     - Sensitivity runs that scale every wire together keep the VSS to VDD
+       ratio, skip the corners where the rejection is lowest and have no
+       coupling.
+     - medium
+     - Opposite VDD and VSS variants, coupled wires in both pad orders, the
+       supply bench at the four corners.
+     - ``make sensitivity``; doc/notes/15-package-ground.rst
+   * - 40
+     - At -30 dBm per tone the iip3 bench is past the follower's weakly
+       non-linear region (IM3 slope 3.17), and its comment had the sign of
+       the fifth-order terms wrong.
+     - medium
+     - IIP3 taken at -40 dBm per tone, the slope against a level 5 dB
+       higher held within 0.1 of 3, the -30 dBm figure reported.
+     - rows iip3, iip3_slope and iip3_large
 
 2. Run-time estimate
 ====================
