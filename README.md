@@ -257,12 +257,14 @@ beside the device.
 | layout/kit.py | paths of the kit's own DRC and LVS scripts |
 | layout/spiral.py | inductance of an octagonal spiral, which sizes the keep-outs of the picture |
 | layout/rules.py | own measure of LU.b and the wide-line spacing on the GDS |
+| layout/footprint.py | MIM total and Metal5 density of a GDS cell |
 | layout/cdl.py, layout/kit_lvs.py | CDL view of a drawn cell and the run of the kit's KLayout LVS deck |
 | benches/*.spice | plain ngspice testbenches around benches/fixture.spice, with the package in surroundings.spice and the board's sources in board.spice |
 | beilna_meas/ | measurement code of the sparam and iip3 benches, the model's fit and its bench (Python, numpy, scipy, scikit-rf) |
 | signoff/ | the locked limits, the three configurations and the pending list |
 | design/beilna_design.toml | margins and crossings, outside the sign-off |
 | design/package/ | the package's ground variants of the sensitivity runs |
+| design/supply/ | the supply network sweep of `make supply-sweep` |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design notes, plots and their scripts |
 
