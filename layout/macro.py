@@ -14,7 +14,7 @@ from draw import LAYERS, TOPVIA, TOPVIA_SPACE, Canvas, new_layout, snap
 
 # supply at the origin, the channel and the RF row above it
 CHANNEL   = 40.0    # supply's north edge to the core's south edge
-NORTH_GAP = 60.0    # core's north edge to the macro's north edge
+NORTH_GAP = 50.0    # core's north edge to the macro's north edge
 
 # passives, side of the MIM
 PAIR_SIDE = 57.7    # Cin and Cout, 10 pF as two plates under MIM.g's 5625 um2
@@ -23,9 +23,10 @@ BRIDGE    = 30.0    # Metal5 and TopMetal1 across the pair's gap
 CD_SIDE   = 24.4    # tank capacitor
 RDAMP     = (2.0, 3.96)    # rppd w and l, 0.56 kohm, 2 um wide for matching
 
-# Line widths hold the whole macro's 6 mA at the kit's DC current densities
+# Line widths hold the whole macro's 7.5 mA at the kit's DC current densities
 # for 105 C (15 mA/um on TopMetal1, 2 mA/um on Metal2 to Metal5), which
-# covers 85 C. Stubs into the core that carry supply current are 2 um wide.
+# covers 85 C. Stubs into the core carry a part of it (the dump stub about
+# 3 mA in low gain) and are 2 um wide, so 4 mA each.
 POWER     = 6.0     # vdd_chip, vdd_rf and dump on TopMetal1
 RF_LINE   = 4.0     # gate, src and out on TopMetal1
 SIGNAL    = 1.0     # ibias, steer, node_a and GAIN_HI on Metal3 and Metal4

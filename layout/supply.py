@@ -16,6 +16,7 @@ GAP       = 3.0     # plate to plate
 CHANNEL   = 10.0    # plate to plate with an rppd between
 ROW_PITCH = SIDE + GAP
 BRIDGE    = 40.0    # TopMetal1 bridge or Metal5 strap across a gap
+STRAP     = 20.0    # Metal5 across a channel at the row gap
 STUB      = 10.0    # pin stub width
 OVERLAP   = 2.0     # tab, bridge or strap reaching into a plate
 SKIRT     = 0.6     # Metal5 beyond the MIM, drawn by the PCell
@@ -28,13 +29,11 @@ NORTH_RUN = 2.0     # pin stubs past the north plates
 
 # Plates by row, north row first: B bulk, H vdd_chip, F vdd_rf, D dump.
 PLAN = (
-    "BBHHHDF",
-    "BBHHHFF",
-    "BBHHHFF",
-    "BBHHHHF",
+    "BBHDFF",
+    "BBHFFF",
 )
 NETS = {"B": "bulk", "H": "vdd_chip", "F": "vdd_rf", "D": "dump"}
-COLUMN_GAPS = (GAP, CHANNEL, GAP, GAP, CHANNEL, GAP)
+COLUMN_GAPS = (GAP, CHANNEL, CHANNEL, GAP, GAP)
 
 # rppd ends
 BODY      = 0.5     # resistor length, across its channel
@@ -48,21 +47,31 @@ SOUTH_BUS = 8.0     # vdd TopMetal1 bus height at the south edge
 # upright in it beside the plate of the row named.
 # name      width  channel      place  west or south  east or north
 RESISTORS = {
-    "Rs1":   (50.0, "south",     3,     "vdd",         "vdd_chip"),
-    "Rs2":   (50.0, "south",     4,     "vdd",         "vdd_chip"),
-    "Rd":    (50.0, 1,           1,     "bulk",        "vdd_chip"),
-    "Rf":    (40.0, 4,           1,     "vdd_chip",    "vdd_rf"),
-    "Rdump": (40.0, 4,           3,     "vdd_chip",    "dump"),
+    "Rs":    (69.0, "south",     2,     "vdd",         "vdd_chip"),
+    "Rd":    (25.0, 1,           1,     "bulk",        "vdd_chip"),
+    "Rf":    (50.0, 2,           0,     "vdd_chip",    "vdd_rf"),
+    "Rdump": (40.0, 2,           1,     "vdd_chip",    "dump"),
 }
 
-# net        layer        column  edge
+# Stubs sit at the plate's centre plus the offset. vdd_chip leans east so that
+# the core above it clears Cin and gain_drv's feed riser.
+# net        layer        column  edge     offset
 PINS = (
-    ("vdd",      "TopMetal1", None, "south"),
-    ("vss",      "Metal5",    2,    "south"),
-    ("vss",      "Metal5",    2,    "north"),
-    ("vdd_chip", "TopMetal1", 4,    "north"),
-    ("dump",     "TopMetal1", 5,    "north"),
-    ("vdd_rf",   "TopMetal1", 6,    "north"),
+    ("vdd",      "TopMetal1", None,   "south",  0.0),
+    ("vss",      "Metal5",    1,      "south",  27.25),
+    ("vss",      "Metal5",    1,      "north",  0.0),
+    ("vdd_chip", "TopMetal1", 2,      "north",  30.0),
+    ("dump",     "TopMetal1", 3,      "north",  0.0),
+    ("vdd_rf",   "TopMetal1", 4,      "north",  0.0),
+)
+
+# vss ties: at the foot of a channel beside Rs, in a channel beside a row with
+# no resistor (under its Metal5 bridge), or at the row gap under a strap
+# place      channel  row
+TIES = (
+    ("foot",     1,       None),
+    ("beside",   1,       0),
+    ("row_gap",  2,       0),
 )
 
 
@@ -107,8 +116,8 @@ def draw(layout=None):
     top_bridges(canvas)
     for name in RESISTORS:
         resistor(canvas, name)
-    ties(canvas)
     pins(canvas)
+    ties(canvas)
     canvas.places["bbox"] = (0.0, 0.0, EAST, NORTH)
     return canvas
 
@@ -148,12 +157,36 @@ def resistor_rows(column):
     return {entry[2] for entry in RESISTORS.values() if entry[1] == column}
 
 
+def channel_x(channel):
+    """Centre line of a resistor channel."""
+    return COLUMNS[channel] + SIDE + CLEAR + BODY / 2
+
+
+def row_gap_y(row):
+    """Centre line of the gap north of a row."""
+    return (ROWS[row] + SIDE + ROWS[row + 1]) / 2
+
+
+def strap(channel, row):
+    """Metal5 across a channel at the row gap, reaching into the four plates."""
+    reach = OVERLAP - SKIRT
+    y = row_gap_y(row)
+    return (COLUMNS[channel] + SIDE - reach, y - STRAP / 2,
+            COLUMNS[channel + 1] + reach, y + STRAP / 2)
+
+
 def vss_grid(canvas):
     """Bottom plates joined on Metal5, except where a resistor sits in the gap."""
     for edge, column, row in neighbours():
         if edge == "east" and row in resistor_rows(column):
             continue
         canvas.box("Metal5", *across(edge, column, row, OVERLAP - SKIRT))
+
+    # A channel with a resistor beside every row is crossed at the row gaps.
+    for channel in range(len(COLUMN_GAPS)):
+        if resistor_rows(channel) >= set(range(len(PLAN))):
+            for row in range(len(PLAN) - 1):
+                canvas.box("Metal5", *strap(channel, row))
 
 
 def top_bridges(canvas):
@@ -231,15 +264,19 @@ def tie(canvas, x1, y1, x2, y2):
 
 
 def ties(canvas):
-    """vss ties between Rs1 and Rs2 and in both resistor channels."""
-    x = (COLUMNS[3] + SIDE + COLUMNS[4]) / 2
-    tie(canvas, x - 3.0, 4.0, x + 3.0, 7.0)
-    canvas.box("Metal5", x - 3.0, 4.2, x + 3.0, ROWS[0])
-
-    for channel in (1, 5):
-        x = COLUMNS[channel] + SIDE + CLEAR + BODY / 2
-        _, y = centre(channel, 2)
-        tie(canvas, x - 1.0, y - 5.0, x + 1.0, y + 5.0)
+    for place, channel, row in TIES:
+        x = channel_x(channel)
+        if place == "foot":
+            # joined west to the south vss stub on Metal5
+            tie(canvas, x - 3.0, 4.0, x + 3.0, 7.0)
+            stub = next(pin for pin in canvas.places["pins"] if pin.net == "vss" and pin.box[1] < 1.0)
+            canvas.box("Metal5", stub.box[2] - 1.0, 4.2, x, 6.8)
+        elif place == "beside":
+            _, y = centre(channel, row)
+            tie(canvas, x - 1.0, y - 5.0, x + 1.0, y + 5.0)
+        else:
+            y = row_gap_y(row)
+            tie(canvas, x - 1.0, y - 5.0, x + 1.0, y + 5.0)
 
 
 # ===========================================================================
@@ -248,15 +285,15 @@ def ties(canvas):
 
 def pins(canvas):
     found = []
-    for net, layer, column, edge in PINS:
+    for net, layer, column, edge, offset in PINS:
         if net == "vdd":
-            # vdd bus under both series resistors, on the south edge
-            rs1, rs2 = canvas.places["Rs1"], canvas.places["Rs2"]
-            box = (rs1[0] + 0.02, 0.0, rs2[2] - 0.02, SOUTH_BUS)
+            # vdd bus under the series resistor, on the south edge
+            body = canvas.places["Rs"]
+            box = (body[0] + 0.02, 0.0, body[2] - 0.02, SOUTH_BUS)
             canvas.box(layer, *box)
             label = ((box[0] + box[2]) / 2, 1.0)
         else:
-            x, _ = centre(column, 0)
+            x = centre(column, 0)[0] + offset
             if edge == "south":
                 box = (x - STUB / 2, 0.0, x + STUB / 2, ROWS[0] + OVERLAP)
                 label = (x, 1.0)
