@@ -36,6 +36,9 @@ TOLERANCE = 0.01        # of the value, drawn coil against the netlist
 # Other metal and the next coil are kept this far outside the PCell's outline,
 # which itself already holds fill 30 um off the turns.
 CLEARANCE = 25.0        # um
+# Keep-outs pushed apart along an edge keep this much between them, because
+# boxes that only touch can test as overlapping after rounding.
+SEPARATION = 0.01       # um
 
 PIN_TEXT = 25           # datatype of the pin labels
 EDGE_TOLERANCE = 5.0    # um, pin label to the macro's edge
@@ -181,9 +184,9 @@ def spread(keepouts):
             moved = False
             for low, high in zip(row, row[1:]):
                 overlap = (low.along + low.length / 2) - (high.along - high.length / 2)
-                if overlap > 1e-6:
-                    low.along -= overlap / 2
-                    high.along += overlap / 2
+                if overlap > -SEPARATION / 2:
+                    low.along -= (overlap + SEPARATION) / 2
+                    high.along += (overlap + SEPARATION) / 2
                     moved = True
             if not moved:
                 break
