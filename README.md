@@ -183,24 +183,29 @@ give it an antenna diode.
 beilna_macro is drawn by layout/macro.py, which reads build/gds/beilna_core.gds, draws the supply
 cell (layout/supply.py) and gain_drv (layout/gain_drv.py), places the three, and adds Cin, Cout,
 Cd and Rdamp from the kit's PCells with the wiring between them. The supply network fills the
-south half: the damped decap is an array of 4 by 7 equal 8.3 pF plates, with their VSS bottom
-plates joined on one Metal5 grid and each supply section's top plates on TopMetal1, and the
-series, damping, filter and dump rppd resistors drawn in the gaps, so that each section's series
-resistance is drawn. VDD and VSS leave on the south edge. The core sits above the decap, with
-gain_drv at the west end of the channel between them, Cin (two 57.7 um plates, because one MIM
-may hold at most 5625 um2) and the RFIN, lg_in, gate and src pins on the west edge, Cout and
-RFOUT on the east edge, and Cd, Rdamp, drain and vdd_rf on the north edge. vdd_chip, dump and
-vdd_rf run on 6 um of TopMetal1, which holds the macro's whole current many times over at the
-kit's densities for 105 C. The picture below (doc/plots/plot_macro.py) shows the three
-inductors as keep-outs, each the kit's inductor2 PCell at 10 um width and 2.1 um spacing with
-the turns and inner diameter that give its value by the modified Wheeler expression, plus 25 um.
+south part: the damped decap is an array of two rows of six equal 8.3 pF plates (two for C_hf,
+four for C_bulk, five for C_f and one for C_dump), with their VSS bottom plates joined on one
+Metal5 grid and each supply section's top plates on TopMetal1. Rs lies flat under a C_hf plate
+above the VDD bus, and R_d, Rf and Rdump stand in the two 10 um channels on either side of the
+C_hf column, so that each section's series resistance is drawn. VDD and VSS leave on the south
+edge. The core sits above the C_hf column, with gain_drv at the west end of the channel between
+the supply and the core, Cin (two 57.7 um plates, because one MIM may hold at most 5625 um2) and
+the RFIN, lg_in, gate and src pins on the west edge, Cout and RFOUT on the east edge, and Cd,
+Rdamp, drain and vdd_rf on the north edge. vdd_chip, dump and vdd_rf run on 6 um of TopMetal1,
+which holds the macro's largest current of 7.5 mA many times over at the kit's densities for
+105 C. The floorplan is given in doc/notes/24-lean-supply-layout.rst. The picture below
+(doc/plots/plot_macro.py) shows the three inductors as keep-outs, each the kit's inductor2 PCell
+at 10 um width and 2.1 um spacing with the turns and inner diameter that give its value by the
+modified Wheeler expression, plus 25 um.
 
 ![beilna_macro with its inductor keep-outs](doc/plots/macro_layout.png)
 
-The macro measures 554.7 by 515.05 um (285,698 um2), and 775,247 um2 with the three keep-outs.
-The Metal5 density over the macro is 65.9 percent, over the kit's 60 percent maximum, because
-the decap plates are Metal5. Density is left to the chip's fill, and the datasheet gives the
-waiver.
+The macro drawn at commit 6e77689 measures 477.2 by 350.05 um (167,044 um2), and 636,734 um2 with
+the three keep-outs (doc/plots/plot_macro.py). It holds 83,524 um2 of MIM, of which the decap
+plates take 66,603 um2, under half of the kit's recommended total for a whole chip (MIM.gR,
+174,800 um2). The kit's density deck (run_drc.py --density_only) gives 55.5 percent of Metal5
+over the macro, inside the kit's 60 percent maximum. The minimum densities are left to the
+chip's fill.
 
 beilna_core is drawn by layout/core.py, one kit PCell at a time, with its wiring typed out for
 this core. The RF path runs west to east: Cex and the gate and source pins on the west, M1 with
