@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup gds model ctrl test signoff bench margins crossings sensitivity model-sweeps plots results clean
+.PHONY: all setup gds model ctrl test signoff bench margins crossings sensitivity pad-count model-sweeps plots results clean
 
 all: gds test signoff
 
@@ -104,24 +104,50 @@ crossings: setup gds
 	  done; \
 	done
 
-# the package's ground against design/package/*, each bench at one corner,
-# outside CI; a missed row is the figure wanted, a run without rows stops
-SENSITIVITY      := common_ground one_wire three_wires
-SENSITIVITY_RUNS := supply.tt supply.ss_cold sparam.ss_hot sparam.ff_cold step.ss_hot
+# ===========================================================================
+# Package sensitivity, outside CI
+# ===========================================================================
 
-sensitivity: setup gds model
-	@for variant in $(SENSITIVITY); do \
+# Each variant runs in its own copy of the project with design/package/VARIANT
+# in place of the benches' package. A missed row is the figure wanted, while a
+# run without rows, or with a row not measured, stops the target.
+GROUND_VARIANTS := common_ground one_wire three_wires
+GROUND_RUNS     := supply.tt supply.ss_cold sparam.ss_hot sparam.ff_cold step.ss_hot
+WIRE_VARIANTS   := six_wires wires_shorter wires_longer vdd_shorter_vss_longer \
+                   vdd_longer_vss_shorter coupled_pad_order coupled_rfin_beside_ls
+WIRE_RUNS       := supply.tt supply.ss_cold supply.ss_hot supply.ff_cold sparam.ss_hot sparam.ff_cold
+COUNT_VARIANTS  := three_wires four_wires five_wires six_wires
+COUNT_RUNS      := supply.tt supply.ss_cold supply.ss_hot supply.ff_cold
+
+define package_runs
+	@for variant in $(1); do \
 	  root=build/sensitivity/$$variant/project; rm -rf $$root; mkdir -p $$root/build; \
 	  rsync -a --exclude build --exclude .git ./ $$root/; \
 	  ln -s $(CURDIR)/build/gds $(CURDIR)/build/model $$root/build/; \
 	  cp design/package/$$variant/*.spice $$root/benches/; \
-	  for run in $(SENSITIVITY_RUNS); do \
+	  for run in $(2); do \
 	    out=build/sensitivity/$$variant/$$run; \
 	    (cd $$root && signoff sim signoff/beilna.toml $${run%.*} --corner $${run#*.} \
 	      --out $(CURDIR)/$$out) > $$out.log 2>&1; \
-	    grep '^row' $$out.log | sed "s/^/$$variant $$run: /" || { cat $$out.log; exit 1; }; \
+	    grep -q '^row' $$out.log && ! grep -q '^row [^,]*, not measured' $$out.log \
+	      || { cat $$out.log; exit 1; }; \
+	    grep '^row' $$out.log | sed "s/^/$$variant $$run: /"; \
 	  done; \
 	done
+endef
+
+sensitivity: setup gds model
+	$(PYTHON) design/package/make_variants.py --check
+	$(call package_runs,$(GROUND_VARIANTS),$(GROUND_RUNS))
+	$(call package_runs,$(WIRE_VARIANTS),$(WIRE_RUNS))
+	$(call package_runs,$(COUNT_VARIANTS),$(COUNT_RUNS))
+	$(PYTHON) design/package/pad_count.py build/sensitivity $(COUNT_VARIANTS)
+
+# the VSS wire count alone, for a rerun on a changed supply network
+pad-count: setup gds model
+	$(PYTHON) design/package/make_variants.py --check
+	$(call package_runs,$(COUNT_VARIANTS),$(COUNT_RUNS))
+	$(PYTHON) design/package/pad_count.py build/sensitivity $(COUNT_VARIANTS)
 
 # types doc/results.rst from the last sign-off run; RUN names that run
 RUN ?= make signoff in this checkout

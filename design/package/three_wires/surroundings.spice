@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------------------
-* surroundings.spice  Package with three ground wires
+* surroundings.spice  Package with 3 VSS wires, generated
 * ---------------------------------------------------------------------------
+* Typed out by design/package/make_variants.py, which is edited instead.
 * The including deck sets vsupply and the parameters gain_hi (starting level
 * of GAIN_HI) and gain_flip (its change). Board nodes are lower case and
 * return to node 0; the die's ground is VSS.
@@ -14,7 +15,6 @@ Rwire    wire     die      0.5
 * Package
 * ===========================================================================
 
-* Mutual coupling between wires is not modelled.
 Xwire_vdd    vsupply  VDD      bond_wire
 
 Xwire_vss1   0        VSS      bond_wire
@@ -22,8 +22,6 @@ Xwire_vss2   0        VSS      bond_wire
 Xwire_vss3   0        VSS      bond_wire
 
 * die attach over the package's paddle
-* Without it the die reaches the board through inductors alone, and
-* ngspice's transient collapses its timestep.
 Cattach  VSS      0        1p
 Xwire_ls     0        LS_RTN   bond_wire
 Xwire_rfin   RFIN     RFIN_PAD bond_wire
