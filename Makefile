@@ -114,7 +114,8 @@ crossings: setup gds
 GROUND_VARIANTS := common_ground one_wire three_wires
 GROUND_RUNS     := supply.tt supply.ss_cold sparam.ss_hot sparam.ff_cold step.ss_hot
 WIRE_VARIANTS   := six_wires wires_shorter wires_longer vdd_shorter_vss_longer \
-                   vdd_longer_vss_shorter coupled_pad_order coupled_rfin_beside_ls
+                   vdd_longer_vss_shorter coupled_pad_order coupled_rfin_beside_ls \
+                   coupled_vdd_near_ls
 WIRE_RUNS       := supply.tt supply.ss_cold supply.ss_hot supply.ff_cold sparam.ss_hot sparam.ff_cold
 COUNT_VARIANTS  := three_wires four_wires five_wires six_wires
 COUNT_RUNS      := supply.tt supply.ss_cold supply.ss_hot supply.ff_cold

@@ -13,6 +13,8 @@ PAD_ORDER = ("VSS", "VDD", "VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS",
              "LS_RTN", "VSS", "VSS")
 RFIN_BESIDE_LS = ("VSS", "VDD", "VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "LS_RTN",
                   "VSS", "VSS", "VSS")
+VDD_NEAR_LS = ("VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS", "LS_RTN", "VSS",
+               "VDD", "VSS", "VSS")
 
 # board end, die end and instance suffix of each signal pad
 SIGNAL_WIRES = {
@@ -43,6 +45,8 @@ FLAT_VARIANTS = {
                                1.0, 1.0, PAD_ORDER),
     "coupled_rfin_beside_ls": ("Neighbouring wires coupled, RFIN beside LS_RTN",
                                1.0, 1.0, RFIN_BESIDE_LS),
+    "coupled_vdd_near_ls":    ("Neighbouring wires coupled, VDD two pads from LS_RTN",
+                               1.0, 1.0, VDD_NEAR_LS),
 }
 
 COUNT_VARIANTS = {"three_wires": 3, "four_wires": 4, "five_wires": 5, "six_wires": 6}
