@@ -160,17 +160,35 @@ GAIN_HI driving gain_drv directly, and every small-signal bench uses it.
 ### 3.1 Package
 
 Every pad reaches the board through a bond wire of 1 nH and 0.5 ohm (benches/surroundings.spice),
-and a 1 pF die attach ties the die's VSS to the board. The pads are listed below. RFIN's 50 ohm
-source is on the board, and RFOUT's 50 ohm load is on the die's VSS, because the output feeds an
-on-chip mixer.
+and a 1 pF die attach ties the die's VSS to the board. RFIN's 50 ohm source is on the board, and
+RFOUT's 50 ohm load is on the die's VSS, because the output feeds an on-chip mixer, so RFOUT has
+no wire. The pads are listed below in their order along the pad ring.
 
-| pad | wires | note |
-|---|---|---|
-| VDD | 1 | analog supply |
-| VSS | 6 in parallel | the die's ground; three left 13.3 dB of supply rejection (doc/notes/15-package-ground.rst) |
-| LS_RTN | 1 | Ls's own return, part of Ls, so the lumped Ls is 0.5 nH |
-| RFIN, IBIAS, GAIN_HI | 1 each | |
-| VDDD, VSSD, CLK, RST_N | 1 each | beilna_top only |
+| pad | note |
+|---|---|
+| RST_N | beilna_top only |
+| CLK | beilna_top only |
+| VDDD | beilna_top only |
+| VSSD | beilna_top only |
+| VSS | die's ground |
+| VDD | analog supply, between two VSS pads |
+| VSS | die's ground |
+| GAIN_HI | static gain pin |
+| IBIAS | reference current |
+| VSS | die's ground |
+| RFIN | RF input |
+| VSS | die's ground, between RFIN and LS_RTN |
+| LS_RTN | Ls's own return, part of Ls, so the lumped Ls is 0.5 nH |
+| VSS | die's ground |
+| VSS | die's ground |
+
+The input match holds the RFIN wire inside Lg and the LS_RTN wire inside Ls, so coupling between
+those two wires detunes it, and a VSS pad is placed between them. VDD sits between two VSS pads,
+whose opposite currents lower the supply loop's inductance. Those two VSS wires then carry most of
+the decap's return current, so GAIN_HI and IBIAS, which carry no RF current, are placed between
+them and the input pads. The die's VSS has six wires, the fewest that keep the supply rejection at
+18 dB or more at every corner. doc/notes/15-package-ground.rst gives the sensitivity runs behind
+the order and the count.
 
 LS_RTN is a pin of beilna, which holds the inductors, and not of beilna_macro, because the pad
 belongs to the chip's pad ring. beilna_macro's pins are the six ports of beilna, the inductors'
