@@ -7,8 +7,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# pads of beilna in the README's order; the digital pads of beilna_top lie
-# beyond the first VSS and are left out, because no sensitivity bench has them
+# beilna's pads in the README's order. The digital pads of beilna_top lie
+# beyond the first VSS and are left out, because no sensitivity bench has them.
 PAD_ORDER = ("VSS", "VDD", "VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS",
              "LS_RTN", "VSS", "VSS")
 RFIN_BESIDE_LS = ("VSS", "VDD", "VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "LS_RTN",
@@ -32,6 +32,7 @@ RESISTANCE = 0.5
 RULE = "* " + "-" * 75
 HEADING = "* " + "=" * 75
 
+# description, VDD wire scale, VSS wire scale, order of the coupled pads
 FLAT_VARIANTS = {
     "wires_shorter":          ("Every bond wire 20 percent shorter",
                                0.8, 0.8, None),
@@ -115,7 +116,8 @@ def flat_wires(order):
 
 
 def flat_variant(description, vdd_scale, vss_scale, coupled_order):
-    # every wire shares one scale unless VDD and VSS are set apart
+    # Where VDD and VSS are scaled apart, the other wires keep their length,
+    # LS_RTN's included, because it is part of Ls.
     other_scale = vdd_scale if vdd_scale == vss_scale else 1.0
     scales = {"vdd": vdd_scale, "vss": vss_scale, "other": other_scale}
     order = coupled_order or PAD_ORDER
