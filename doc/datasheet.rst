@@ -105,34 +105,49 @@ or give it an antenna diode.
 Every pad reaches the board through a bond wire of 1 nH and 0.5 ohm, and a
 1 pF die attach ties the die's VSS to the board. RFIN's 50 ohm source is on
 the board, and RFOUT's 50 ohm load is on the die's VSS, because the output
-feeds an on-chip mixer. The pads are listed below.
+feeds an on-chip mixer, so RFOUT has no wire. The pads are listed below in
+their order along the pad ring.
 
 .. list-table::
    :header-rows: 1
 
    * - pad
-     - wires
      - note
-   * - VDD
-     - 1
-     - analog supply
-   * - VSS
-     - 6 in parallel
-     - the die's ground, whose bounce sets the supply rejection
-   * - LS_RTN
-     - 1
-     - Ls's own return, part of Ls, so the lumped Ls is 0.5 nH
-   * - RFIN, IBIAS, GAIN_HI
-     - 1 each
-     -
-   * - VDDD, VSSD, CLK, RST_N
-     - 1 each
+   * - RST_N, CLK, VDDD, VSSD
      - beilna_top only
+   * - VSS
+     - die's ground
+   * - VDD
+     - analog supply, between two VSS pads
+   * - VSS
+     - die's ground
+   * - GAIN_HI, IBIAS
+     - static pins, no RF current
+   * - VSS
+     - die's ground
+   * - RFIN
+     - RF input
+   * - VSS
+     - die's ground, between RFIN and LS_RTN
+   * - LS_RTN
+     - Ls's own return, part of Ls, so the lumped Ls is 0.5 nH
+   * - VSS, VSS
+     - die's ground
 
-The supply rejection falls to 13.3 dB at tt with three VSS wires, to 6.5 dB
-with a common 0.25 nH ground and both ports on the board, and to -0.3 dB
-with a single 1 nH ground wire, where K also falls to 1.5 at ff_cold (``make
-sensitivity``, extracted macro, doc/notes/15-package-ground.rst).
+The input match holds the RFIN wire inside Lg and the LS_RTN wire inside Ls,
+so coupling between the two detunes it, and a VSS pad is placed between
+them. With a coupling of 0.3 between neighbouring wires, RFIN beside LS_RTN
+takes S11 from -14.97 to -10.36 dB at ss_hot. VDD sits between two VSS
+pads, whose opposite currents lower the supply loop's inductance, and the
+static pins keep the input pads away from the ground wires that carry most
+of the decap's return current.
+
+The die's VSS has six wires, the fewest that keep the supply rejection at
+18 dB or more at every corner: five leave 17.49 dB at ss_cold (``make
+pad-count``, extracted macro). A VDD wire 20 percent shorter with VSS
+wires 20 percent longer costs about 3 dB of supply rejection, and a common
+0.25 nH ground or a single ground wire loses the supply row
+(doc/notes/15-package-ground.rst).
 
 3. Operating conditions
 =======================
