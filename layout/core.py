@@ -14,13 +14,13 @@ from draw import STRIP, Canvas, new_layout
 DEVICES = {
     "M1":    ("nmos", 5.0, 0.13, 24),
     "M3":    ("nmos", 5.0, 0.13, 1),
-    "M4":    ("nmos", 5.0, 0.13, 2),
+    "M4":    ("nmos", 5.0, 0.13, 1),
     "M5":    ("pmos", 5.0, 0.5,  90),
-    "M6":    ("pmos", 5.0, 0.5,  28),
-    "M7":    ("pmos", 5.0, 0.5,  7),
+    "M6":    ("pmos", 5.0, 0.5,  56),
+    "M7":    ("pmos", 5.0, 0.5,  14),
     "Mcb":   ("nmos", 2.5, 0.13, 1),
     "Mbuf2": ("nmos", 5.0, 0.13, 16),
-    "Mref2": ("nmos", 5.0, 0.13, 2),
+    "Mref2": ("nmos", 5.0, 0.13, 3),
 }
 
 # steering pair: 6 um units of two fingers, one M2a unit in every four
@@ -33,8 +33,8 @@ SINK_UNITS = "BBBBABBBB"
 
 # PMOS mirror rows, west to east
 MIRROR_ROWS = (
-    (("M6", 7), ("M5", 45), ("M6", 7), ("M7", 4)),
-    (("M6", 7), ("M5", 45), ("M6", 7), ("M7", 3)),
+    (("M6", 14), ("M5", 45), ("M6", 14), ("M7", 7)),
+    (("M6", 14), ("M5", 45), ("M6", 14), ("M7", 7)),
 )
 
 # name      kind     width  length
@@ -43,7 +43,7 @@ RESISTORS = {
     "Rb2": ("rhigh", 0.5, 3.7),
     "Rb1": ("rppd",  0.5, 4.6),
     "RL":  ("rppd",  4.0, 1.42),
-    "Rcb": ("rppd",  0.5, 16.4),
+    "Rcb": ("rppd",  0.5, 15.4),
 }
 
 # name     side
@@ -64,18 +64,18 @@ SOUTH = -23.2
 NORTH = 68.4
 
 # mirror block under both rings, the lower row mirrored about the source bus
-MIRROR_X = 27.5
+MIRROR_X = 14.3
 ROW_Y = (-11.2, -18.6)
 DRAIN_BUS = ((-5.1, -3.6), (-21.2, -19.7))
 SOURCE_BUS = (-13.4, -11.4)
-MIRROR_RING = (23.0, -22.7, 91.5, -2.1)
-PGATE_X = 24.9          # pgate join of the two gate bars, west end
-IB1_X = 26.2            # ib1 join of the two rows, west end
+MIRROR_RING = (9.8, -22.7, 91.5, -2.1)
+PGATE_X = 11.7          # pgate join of the two gate bars, west end
+IB1_X = 13.0            # ib1 join of the two rows, west end
 VCASC_X = 88.8          # vcasc join of the two rows, east end
 
 # feeds into the mirror block
 IBIAS_X = 52.8
-PGATE_FEED_X = 55.27    # on M5's drain strip 23, upper row
+PGATE_FEED_X = 55.27    # on M5's drain strip 31, upper row
 VSS_X = 61.0
 VCASC_FEED_X = 84.8
 IB1_FEED_X = 86.2
@@ -150,8 +150,8 @@ def input_stage(core):
 
     # M3 and M4 sources down to the ring
     m3.strips([0], "Metal2", 1.2)
-    m4.strips([0, 2], "Metal2", 1.2)
-    core.stack(m3.strip(0) - STRIP / 2, 1.2, m4.strip(2) + STRIP / 2, 1.9, "Metal1", "Metal2")
+    m4.strips([0], "Metal2", 1.2)
+    core.stack(m3.strip(0) - STRIP / 2, 1.2, m4.strip(0) + STRIP / 2, 1.9, "Metal1", "Metal2")
 
     # ibias: one gate bar, M3's drain, Rg's top and the pin
     for device in (m3, m4):
@@ -264,8 +264,8 @@ def follower(core):
     mref2.strips(range(1, mref2.fingers + 1, 2), "Metal2", 29.0)
     core.box("Metal2", mref2.x - 0.1, 28.5, mref2.right + 0.1, 30.5)
     core.stack(mref2.x - 0.1, 29.2, mref2.right + 0.1, 30.5, "Metal2", "Metal3")
-    mref2.gate_bar("top", [list(range(mref2.fingers))], x2=81.8)
-    core.stack(81.0, 26.6, 81.8, 27.4, "Metal1", "Metal3")
+    mref2.gate_bar("top", [list(range(mref2.fingers))], x2=82.5)
+    core.stack(81.7, 26.6, 82.5, 27.4, "Metal1", "Metal3")
 
     # R_L from vdd_rf to node a
     kind, width, length = RESISTORS["RL"]
@@ -277,9 +277,9 @@ def follower(core):
 
     # Rb2 from vcasc to g2
     kind, width, length = RESISTORS["Rb2"]
-    rb2 = core.resistor(kind, width, length, 81.5, 30.6)
+    rb2 = core.resistor(kind, width, length, 82.0, 30.6)
     x, y = rb2.connect(core, "bottom", "Metal2")
-    core.wire("Metal2", 0.6, (x, y), (x, 27.0), (81.4, 27.0))
+    core.wire("Metal2", 0.6, (x, y), (x, 27.0), (82.1, 27.0))
     x, y = rb2.connect(core, "top", "Metal5")
     g2 = core.places["g2_landing"]
     g2_x = (g2[0] + g2[2]) / 2
@@ -317,7 +317,7 @@ def follower(core):
     core.box("Metal1", x - 0.3, 1.0, x + 0.3, y + 0.2)
 
     # vcasc from Mref2's gate and Mcb, down to the mirror block on Metal4
-    core.wire("Metal3", 0.8, (81.4, 27.0), (VCASC_FEED_X, 27.0))
+    core.wire("Metal3", 0.8, (82.1, 27.0), (VCASC_FEED_X, 27.0))
     core.pad(VCASC_FEED_X, 27.0, "Metal3", "Metal4")
     core.wire("Metal4", 0.8, (VCASC_FEED_X, 27.0), (VCASC_FEED_X, -4.35))
 

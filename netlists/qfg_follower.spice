@@ -24,8 +24,10 @@ XCbat  node_b node_a cap_cmim w=18.3u l=18.3u
 XRb1   ib1    node_b vss rppd w=0.5u l=4.6u
 
 * cascode reference mirror, low-voltage form
-* one eighth of Mbuf2 and Mbuf1, so node c settles at V_d
-XMref2 ib1    vcasc node_d vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* Mref2 is 1.5 times an eighth of Mbuf2, because its low V_ds (DIBL) would otherwise hold
+* node d 16 mV under node c and leave Mref1 under 0.1 V at ss_cold
+XMref2 ib1    vcasc node_d vss sg13_lv_nmos w=15u l=0.13u ng=3 ad=3.4p as=3.4p pd=16.36u ps=16.36u
+* one eighth of Mbuf1
 XMref1 node_d ib1   vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 .ends qfg_follower
