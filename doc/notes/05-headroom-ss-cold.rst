@@ -17,40 +17,134 @@ Fix
   M2a and M2b were widened to 72 and 216 um. The PMOS mirror was widened
   ten times at L = 0.5 um, Mbuf2, Mref2 and Mcb were doubled to lower
   Mref2's Vgs, and Mbuf1 with Mref1 were doubled to lower their V_dsat. Rcb
-  sets V_d near 0.26 V. The margins below come from the same run on the
-  netlists as committed, after the follower current was raised for IIP3
-  (note 07).
+  sets V_d near 0.26 V. That left M1 at 0.119 V, Mbuf1 at 0.115 V, Mref1
+  at 0.0998 V and M7 at 0.102 V, with 11.4 mV dropped in Rs and 25.7 mV in
+  Rf.
+
+Larger feed drop
+  The supply feed is resized with Rs near 2.9 ohm and for up to 7.5 mA,
+  which drops VDD_chip by up to 22 mV more at ss_cold. M7's source is on
+  VDD_chip and its drain on vcasc, which is referred to ground, so M7
+  needed 20 mV more margin. M1's source is referred to VDD_rf, behind Rs
+  and Rf, and needs 0.1 V with 50 mV dropped in both (13 mV more than
+  today). The other stacks are referred to ground.
+
+Cause of the tight split
+  Node c sits at vcasc less Mbuf2's Vgs, and M7 spans VDD_chip less vcasc,
+  so M7's and Mbuf1's margins add up to VDD_chip less Mbuf2's Vgs and both
+  V_dsat, which was 0.217 V. Moving V_d only shifts margin from one to the
+  other. M5, M6 and M7 share one gate and so one current density, which
+  sets M7's V_dsat. Lowering Mbuf2's Vgs by widening it lowers the
+  follower's output impedance and took S22 at ff_cold from -11.6 to
+  -10.3 dB on the schematic, so the follower was left alone.
+
+Fix for the larger drop
+  M4 was cut to one finger, which halves the current into M5 (195 uA),
+  and M6 and M7 were doubled to 56 and 14 fingers to keep I_b1 and M7's
+  current. The PMOS density falls to 0.43 uA/um and M7's V_dsat by 15 mV,
+  and the mirror draws 0.19 mA less. Rcb was shortened from 16.4 to
+  15.4 um, which lowers V_d by 15 mV and gives that to M7. Mref2 was
+  widened from 10 to 15 um, because its V_ds is 0.34 V under Mbuf2's and
+  DIBL held node d 16 mV under node c, which left Mref1 short. The PMOS
+  rows were lengthened to the west under the input ring, so the core's
+  outline (8,482 um2) did not change. The S21, S22, NF and gain-step
+  figures on the extracted macro at ss_hot and ff_cold are in the second
+  table.
+
+The margins below come from ``make margins`` on the schematic at ss_cold
+(``signoff sim design/beilna_design.toml margins --corner ss_cold
+--schematic``), on commit dca00c7. The last column comes from the same
+deck with VDD lowered by 22 mV (1.118 V), run outside the project, which
+lowers VDD_rf by 22 mV too, so it overstates the drop that M1 sees.
 
 .. list-table::
    :header-rows: 1
 
    * - stack
      - device
-     - V_ds less V_dsat at ss_cold
+     - before
+     - commit dca00c7
+     - VDD 22 mV lower
    * - cascode
      - M1
-     - 0.111 V
+     - 0.119 V
+     - 0.119 V
+     - 0.101 V
    * - cascode
      - M2a
      - 0.530 V
+     - 0.530 V
+     - 0.528 V
    * - follower output
      - Mbuf2
-     - 0.585 V
+     - 0.576 V
+     - 0.583 V
+     - 0.568 V
    * - follower output
      - Mbuf1
-     - 0.111 V
+     - 0.115 V
+     - 0.109 V
+     - 0.105 V
    * - follower reference
      - M6 (I_b1 source)
-     - 0.366 V
+     - 0.373 V
+     - 0.388 V
+     - 0.367 V
    * - follower reference
      - Mref1, Mref2
-     - 0.096 V, 0.232 V
+     - 0.100 V, 0.227 V
+     - 0.116 V, 0.223 V
+     - 0.113 V, 0.227 V
    * - cascode-reference bias
      - M7
-     - 0.101 V
+     - 0.102 V
+     - 0.125 V
+     - 0.108 V
 
-The series drops at ss_cold are 10.8 mV in Rs and 26.0 mV in Rf, 37 mV ahead
-of the cascode gate against a budget of 50 mV. Ld drops 26 mV, which only
-lowers M2a's drain, where the margin is 0.53 V. Node c sits at 0.263 V and
-node d at 0.248 V. Mref1 is 4 mV short of 0.1 V, but it is the reference
-side of Mbuf1 at the same drain voltage, not a stack of its own.
+At commit dca00c7 the series drops at ss_cold are 11.0 mV in Rs and
+25.6 mV in Rf, 37 mV ahead of the cascode gate against a budget of 50 mV.
+With VDD 13 mV lower, the rest of that budget, the same deck gives M1
+0.108 V. Ld drops 25 mV, which only lowers M2a's drain. Node c sits at
+0.262 V and node d at 0.270 V.
+
+The RF figures after the change were taken on the extracted macro in its
+package with ``signoff sim signoff/beilna.toml BENCH --corner CORNER`` on
+commit dca00c7. The step bench also runs the 30 fixed-seed mismatch
+samples of the s21_mismatch row. The before column is the clean-clone run
+of commit bbe518b in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - before
+     - commit dca00c7
+   * - S21, high gain
+     - ss_hot
+     - 13.08 dB
+     - 13.07 dB
+   * - S21, least of 30 mismatch samples
+     - ss_hot
+     - 12.54 dB
+     - 12.77 dB
+   * - gain step
+     - ss_hot, ff_cold
+     -
+     - 11.87 dB, 12.03 dB
+   * - NF, high gain
+     - ss_hot
+     - 3.38 dB
+     - 3.38 dB
+   * - worst S22 in band, high gain
+     - ff_cold
+     - -12.4 dB
+     - -12.48 dB
+   * - S21, high gain
+     - ff_cold
+     -
+     - 14.72 dB
+   * - NF, high gain
+     - ff_cold
+     -
+     - 1.91 dB
