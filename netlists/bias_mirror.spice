@@ -20,7 +20,7 @@ XM6    ib1   pgate vdd_chip vdd_chip sg13_lv_pmos w=280u l=0.5u ng=56 ad=53.2p a
 XM7    vcasc pgate vdd_chip vdd_chip sg13_lv_pmos w=70u l=0.5u ng=14 ad=14.8p as=14.8p pd=85.92u ps=85.92u
 
 * cascode-reference bias
-* a quarter of Mref2 at a quarter of I_b1, so its Vgs with body effect equals Mref2's
+* Mbuf2's current density at M7's current, so its Vgs with body effect equals Mbuf2's
 XMcb   vcasc vcasc vd_ref vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 * 28 uA in 15.4 um puts V_d near 0.25 V at ss_cold, which splits the headroom between
 * Mbuf1 and M7 so that M7 keeps 0.1 V with 22 mV more drop in the feed
