@@ -180,3 +180,19 @@ def two_tone(waveform, tone1, tone2, pin_dbm):
         if not math.isfinite(value):
             raise WaveformError(f"{name} is {value}, not a finite number")
     return result
+
+
+def im3_slope(lower, upper, lower_dbm, upper_dbm):
+    """Rise of the worst IM3 product in dB per dB of input, lower to upper level.
+
+    lower and upper are two_tone results at the available powers lower_dbm
+    and upper_dbm per tone. A weakly non-linear stage gives 3.
+    """
+    if not (math.isfinite(lower_dbm) and math.isfinite(upper_dbm)):
+        raise WaveformError(f"the levels {lower_dbm} and {upper_dbm} dBm are not both finite")
+    if upper_dbm <= lower_dbm:
+        raise WaveformError(
+            f"the upper level {upper_dbm:g} dBm must lie above the lower level {lower_dbm:g} dBm")
+    rise = (max(upper.p_im3_low_dbm, upper.p_im3_high_dbm)
+            - max(lower.p_im3_low_dbm, lower.p_im3_high_dbm))
+    return rise / (upper_dbm - lower_dbm)

@@ -1,15 +1,22 @@
 beilna iip3: two-tone intermodulation at 2.13 and 2.15 GHz, high gain
 * ---------------------------------------------------------------------------
-* iip3.spice  Two-tone output waveform for the IIP3 figure
+* iip3.spice  Two-tone output waveforms at three input levels
 * ---------------------------------------------------------------------------
-* Each tone has an EMF of 20 mV, so 10 mV reaches a matched input (-30 dBm
-* available per tone in 50 ohm). The tones are kept 17 dB below the IIP3
-* because fifth-order terms already raise the extrapolated figure by about
-* 1 dB at -25 dBm per tone.
+* IIP3 is taken at -40 dBm available per tone, where the IM3 slope is still
+* 3 dB/dB. Above that, fifth-order terms add to the third-order products,
+* the slope passes 3.1, and the extrapolated figure falls (by about 0.5 dB
+* at -30 dBm and 1.7 dB at -25 dBm per tone on the extracted macro at tt).
+* The second level gives the IM3 slope, and the third the large-signal
+* figure that a receiver with two strong blockers sees.
 
 .param gain_hi=1 gain_flip=1
-.param emf=20m
+.param emf=6.3246m
 .include benches/fixture.spice
+
+* KLU gives the same figures as the default solver on the extracted macro (to
+* 1e-5 dB) and runs about 10 percent faster. It stays out of the other decks,
+* because it breaks .noise.
+.option klu
 
 Vsupply  vsupply  0        dc {vdd}
 Vtone1   tone1    0        dc 0 sin(0 {emf} 2.13e9)
@@ -23,10 +30,28 @@ Rload    RFOUT    VSS        50
 * interpolation error of its own.
 .control
 save v(RFOUT) v(VSS)
+
+* -40 dBm per tone: 6.3246 mV EMF
 tran 1p 120n 20n 1p
 linearize v(RFOUT) v(VSS)
 let output = v(RFOUT) - v(VSS)
-wrdata iip3.dat output
+wrdata iip3_40.dat output
+
+* -35 dBm per tone
+alterparam emf = 11.2468m
+reset
+tran 1p 120n 20n 1p
+linearize v(RFOUT) v(VSS)
+let output = v(RFOUT) - v(VSS)
+wrdata iip3_35.dat output
+
+* -30 dBm per tone
+alterparam emf = 20m
+reset
+tran 1p 120n 20n 1p
+linearize v(RFOUT) v(VSS)
+let output = v(RFOUT) - v(VSS)
+wrdata iip3_30.dat output
 .endc
 
 .end
