@@ -19,7 +19,7 @@ DEVICES = {
     "M6":    ("pmos", 5.0, 0.5,  56),
     "M7":    ("pmos", 5.0, 0.5,  14),
     "Mcb":   ("nmos", 2.5, 0.13, 1),
-    "Mbuf2": ("nmos", 5.0, 0.13, 16),
+    "Mbuf2": ("nmos", 5.0, 0.13, 20),
     "Mref2": ("nmos", 5.0, 0.13, 3),
 }
 
@@ -29,7 +29,7 @@ STEER_UNITS = "BBABBBABBBABBABBBABBBABB"
 
 # follower sink row: Mbuf1 units (B) around the Mref1 unit (A)
 SINK_FINGER = 5.0
-SINK_UNITS = "BBBBABBBB"
+SINK_UNITS = "BBBBBABBBBB"
 
 # PMOS mirror rows, west to east
 MIRROR_ROWS = (
@@ -224,7 +224,7 @@ def follower(core):
     """Class-AB follower, its reference mirror and the cascode-reference bias in one ring."""
     # sink row: Mbuf1 units around the Mref1 unit
     pattern = SINK_UNITS
-    sink = core.mos("nmos", SINK_FINGER, 0.13, 2 * len(pattern), 70.0, 8.0)
+    sink = core.mos("nmos", SINK_FINGER, 0.13, 2 * len(pattern), 68.5, 8.0)
     sink.dummies()
     sink.strips(sources(pattern), "Metal2", 5.0)
     core.box("Metal2", sink.x - 0.2, 1.2, sink.right + 0.2, 5.3)
@@ -245,7 +245,7 @@ def follower(core):
 
     # follower row: Mbuf2 and Mref2 side by side
     kind, finger, length, fingers = DEVICES["Mbuf2"]
-    mbuf2 = core.mos(kind, finger, length, fingers, 70.0, 21.5)
+    mbuf2 = core.mos(kind, finger, length, fingers, 68.5, 21.5)
     kind, finger, length, fingers = DEVICES["Mref2"]
     mref2 = core.mos(kind, finger, length, fingers, mbuf2.right + 1.04, 21.5)
     mbuf2.dummies()
@@ -253,8 +253,8 @@ def follower(core):
     mbuf2.strips(range(0, mbuf2.fingers + 1, 2), "Metal3", 17.5)
     mbuf2.strips(range(1, mbuf2.fingers + 1, 2), "Metal2", 29.0)
     core.box("Metal2", mbuf2.x - 0.2, 28.5, mbuf2.right + 0.2, 30.5)
-    mbuf2.gate_bar("top", [list(range(mbuf2.fingers))], x1=68.0)
-    core.stack(68.0, 26.5, 68.8, 27.3, "Metal1", "Metal5")
+    mbuf2.gate_bar("top", [list(range(mbuf2.fingers))], x1=66.5)
+    core.stack(66.5, 26.5, 67.3, 27.3, "Metal1", "Metal5")
 
     # node d between Mref1's drain and Mref2's sources
     mref2.strips(range(0, mref2.fingers + 1, 2), "Metal2", 19.5)
@@ -264,8 +264,8 @@ def follower(core):
     mref2.strips(range(1, mref2.fingers + 1, 2), "Metal2", 29.0)
     core.box("Metal2", mref2.x - 0.1, 28.5, mref2.right + 0.1, 30.5)
     core.stack(mref2.x - 0.1, 29.2, mref2.right + 0.1, 30.5, "Metal2", "Metal3")
-    mref2.gate_bar("top", [list(range(mref2.fingers))], x2=82.5)
-    core.stack(81.7, 26.6, 82.5, 27.4, "Metal1", "Metal3")
+    mref2.gate_bar("top", [list(range(mref2.fingers))], x2=83.05)
+    core.stack(82.25, 26.6, 83.05, 27.4, "Metal1", "Metal3")
 
     # R_L from vdd_rf to node a
     kind, width, length = RESISTORS["RL"]
@@ -277,13 +277,13 @@ def follower(core):
 
     # Rb2 from vcasc to g2
     kind, width, length = RESISTORS["Rb2"]
-    rb2 = core.resistor(kind, width, length, 82.0, 30.6)
+    rb2 = core.resistor(kind, width, length, 82.8, 30.6)
     x, y = rb2.connect(core, "bottom", "Metal2")
-    core.wire("Metal2", 0.6, (x, y), (x, 27.0), (82.1, 27.0))
+    core.wire("Metal2", 0.6, (x, y), (x, 27.0), (82.65, 27.0))
     x, y = rb2.connect(core, "top", "Metal5")
     g2 = core.places["g2_landing"]
     g2_x = (g2[0] + g2[2]) / 2
-    core.wire("Metal5", 1.0, (g2_x, (g2[1] + g2[3]) / 2), (g2_x, 26.9), (68.4, 26.9))
+    core.wire("Metal5", 1.0, (g2_x, (g2[1] + g2[3]) / 2), (g2_x, 26.9), (66.9, 26.9))
     core.wire("Metal5", 1.0, (g2_x, 36.8), (x, 36.8), (x, y))
 
     # Rb1 from node b, its bottom end on the node b bar, to ib1
@@ -317,7 +317,7 @@ def follower(core):
     core.box("Metal1", x - 0.3, 1.0, x + 0.3, y + 0.2)
 
     # vcasc from Mref2's gate and Mcb, down to the mirror block on Metal4
-    core.wire("Metal3", 0.8, (82.1, 27.0), (VCASC_FEED_X, 27.0))
+    core.wire("Metal3", 0.8, (82.65, 27.0), (VCASC_FEED_X, 27.0))
     core.pad(VCASC_FEED_X, 27.0, "Metal3", "Metal4")
     core.wire("Metal4", 0.8, (VCASC_FEED_X, 27.0), (VCASC_FEED_X, -4.35))
 

@@ -44,6 +44,9 @@ TRACK_RF    = 33.0
 TRACK_NORTH_DUMP = 7.0     # above the core's north edge
 CD_ABOVE         = 16.0    # Cd's MIM above the core's north edge
 
+# output resistor between the core and Cout, rppd w and l, 9 ohm
+ROUT = (22.0, 0.5)
+
 
 # ===========================================================================
 # Cells
@@ -283,12 +286,23 @@ def core_east(macro, plan):
     east = plan.width
     half = RF_LINE / 2
 
-    # out under the supply lines on its own layer, then up into Cout from the west
+    # out under the supply lines on its own layer, into Rout's lower end from below
     layer, _, y = plan.pin("out")
     x, cout_y = plan.cout
     turn = x - 8.0
-    macro.box(layer, right - 0.3, y - half, turn + half, y + half)
-    macro.up(turn - half, y - half, turn + half, y + half, layer, "TopMetal1")
+    width, length = ROUT
+    rx = right + 4.0
+    lower = y + half - 0.2
+    rout = macro.resistor("rppd", width, length, rx, lower + 0.28)
+    macro.box(layer, right - 0.3, y - half, rx + width, y + half)
+    rout.connect(macro, "bottom", layer, size=width)
+
+    # Rout's upper end on Metal2, so the two ends never face on one metal,
+    # then up into Cout from the west
+    _, upper = rout.connect(macro, "top", "Metal2", size=width)
+    y = upper - 0.2 + half
+    macro.box("Metal2", rx, y - half, turn + half, y + half)
+    macro.up(turn - half, y - half, turn + half, y + half, "Metal2", "TopMetal1")
     macro.box("TopMetal1", turn - half, y - half, x + 2.0, y + half)
     _, cout = pair(macro, x, cout_y)
     tab = cout.bottom_tab("east", "Metal5", length=east - (cout.x + PAIR_SIDE + 0.6), span=(5.0, 20.0))

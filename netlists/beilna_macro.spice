@@ -17,9 +17,12 @@ Xgain     GAIN_HI steer vdd_rf VSS gain_drv
 * Each is two plates, because one MIM may not exceed 5625 um2 (MIM.g).
 XCin1     lg_in  RFIN   cap_cmim w=57.7u l=57.7u
 XCin2     lg_in  RFIN   cap_cmim w=57.7u l=57.7u
+* 9 ohm in series with the follower, whose output impedance was lowered for IIP3, so
+* S22 and the gain into 50 ohm stay where they were (IIP3 note)
+XRout     out    out_rs VSS rppd w=22u l=0.5u
 * 10 pF, 7 ohm at 2.14 GHz
-XCout1    out    RFOUT  cap_cmim w=57.7u l=57.7u
-XCout2    out    RFOUT  cap_cmim w=57.7u l=57.7u
+XCout1    out_rs RFOUT  cap_cmim w=57.7u l=57.7u
+XCout2    out_rs RFOUT  cap_cmim w=57.7u l=57.7u
 
 * drain tank capacitor and damping
 * Cd returns to vdd_rf, so supply noise does not reach the drain through Ld
