@@ -148,3 +148,10 @@ of commit bbe518b in the README.
      - ff_cold
      -
      - 1.91 dB
+
+The IIP3 change of note 07 (commit 29a8a1c) raised the follower current
+by 25 percent at the same current density. The same ``make margins`` run
+on that commit gives M1 0.117 V, Mbuf1 0.107 V, Mref1 0.116 V and M7
+0.125 V, with 11.5 mV dropped in Rs and 26.9 mV in Rf (38.4 mV). With VDD
+22 mV lower in the same deck, run outside the project, M7 keeps 0.108 V
+and Mbuf1 0.103 V, and with VDD 13 mV lower M1 keeps 0.107 V.

@@ -2,16 +2,25 @@ IIP3 under the stretch row
 ==========================
 
 The stretch row asks for an IIP3 of at least -10 dBm at tt. The iip3 bench
-(two tones of -30 dBm at 2.13 and 2.15 GHz) read -11.4 dBm at first. Each
-attempt is listed below with the run that measured it, all at tt on the
-schematic (``signoff sim signoff/beilna.toml iip3 --corner tt``).
+applies two tones at 2.13 and 2.15 GHz and takes the worst of the two IM3
+products. Since commit 3779525 it runs three transients at tt, at -40, -35
+and -30 dBm available per tone. The locked figure is taken at -40 dBm, the
+IM3 slope from -40 to -35 dBm is held between 2.9 and 3.1 by an own row,
+and the two-tone figure at -30 dBm is reported as the large-signal IIP3.
+
+1. Schematic attempts
+---------------------
+
+The first attempts ran on the schematic at tt with tones of -30 dBm
+(``signoff sim signoff/beilna.toml iip3 --corner tt``, before the macro was
+drawn). They are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - change
-     - IIP3
+     - IIP3 at -30 dBm
      - side effect
    * - 0
      - first cut, I_b2 near 0.85 mA, S21 15.5 dB
@@ -30,19 +39,136 @@ schematic (``signoff sim signoff/beilna.toml iip3 --corner tt``).
      - -9.83 dBm
      - S22 -12.3 dB at ff_cold
 
-Cause
-  At -30 dBm per tone the drain carries 0.14 V per tone, and the follower
-  then swings about 1.2 mA per tone into 50 ohm, past its quiescent current.
-  IM3 at the drain was 54.5 dB under the tones, and 37.2 dB at the output,
-  so the class-AB follower sets the figure.
+At -30 dBm per tone the drain carries 0.14 V per tone, and the follower
+swings about 1.2 mA per tone into 50 ohm. IM3 was 54.5 dB under the tones
+at the drain and 37.2 dB under them at the output, so the class-AB
+follower sets the figure.
 
-Fix
-  Less gain ahead of the follower and more follower current, as attempts 1
-  to 3. Power is 6.5 mW at tt against the specification's 12 mW.
+2. Level of the measurement
+---------------------------
 
-In the package
-  With the whole macro drawn and extracted in its package, the same bench
-  reads -10.20 dBm at tt (``.ci/run`` on a clean clone of commit bbe518b),
-  0.2 dB short of the stretch row, which gates nothing. No attempt has been
-  made on the drawn macro yet. The follower's current is the lever, as in
-  attempts 2 and 3, and it now means redrawing the core's mirror and R_L.
+On the extracted macro the figure depends on the tone level. Run outside
+the project on the first drawn macro at tt, it read -9.72 dBm at -45 and
+-40 dBm per tone, -9.75 dBm at -35, -10.20 dBm at -30 and -11.43 dBm at
+-25, with IM3 slopes of 3.00, 3.02, 3.17 and 3.36 dB/dB over those steps.
+Fifth-order terms add to the third-order products above -35 dBm and lower
+the extrapolated figure, so -30 dBm is past the weakly non-linear region
+and the figure is now taken at -40 dBm.
+
+The three transients take about 12 minutes together on this machine
+(3.8 to 4.2 minutes of CPU each, ``signoff sim`` of commit 3779525). The
+table below gives the single-transient checks that were made to shorten
+them, each on the extracted macro at tt, run outside the project from the
+bench's own deck. Only KLU kept the figure within 0.02 dB, and it is used.
+A coarser step or a shorter settling time moved the figure by more than
+that, so both stay as they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to one transient
+     - level
+     - IIP3 moved by
+     - CPU time
+   * - none (1 ps step, 20 ns settling, default solver)
+     - -40 dBm
+     - reference, -9.790 dBm
+     - 4.2 min
+   * - KLU solver
+     - -40 dBm
+     - 0.00001 dB
+     - 3.8 min
+   * - 2 ps step
+     - -35 dBm
+     - +0.045 dB
+     - 2.1 min
+   * - 2 ps step
+     - -30 dBm
+     - +0.040 dB
+     - 2.2 min
+   * - 15 ns settling
+     - -40 dBm
+     - +0.030 dB
+     - 3.9 min
+
+On the schematic at tt, run the same way, the -40 dBm figure moved by
+0.17 dB when the settling time was cut from 20 to 10 ns (at a 2 ps step),
+and by 0.015 dB when it was raised to 40 ns. The 6 minutes asked for the
+three transients are therefore not reached on this machine.
+
+3. Attempts on the drawn macro
+------------------------------
+
+Every attempt is measured on the extracted macro in its package with
+``signoff sim signoff/beilna.toml BENCH --corner CORNER`` at the corner
+named beside each figure, on the commit in the first column. S21 is the
+least of the 30 fixed-seed mismatch samples of the step bench over the
+four corners, S22 the worst in band over high and low gain and the four
+corners of the sparam bench, NF the worst high-gain figure of the noise
+bench over the four corners, and power the startup bench's figure at tt,
+which counts the feed's drop. The headroom comes from ``make margins`` on
+the schematic at ss_cold. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt, commit
+     - change
+     - IIP3 at -40 dBm, tt
+     - IIP3 at -30 dBm, tt
+     - IM3 slope, tt
+     - S21, least sample
+     - S22
+     - NF
+     - power, tt
+   * - 0, 3779525
+     - drawn macro after the headroom change of note 05 (design of dca00c7)
+     - -9.79 dBm
+     - -10.32 dBm
+     - 3.008
+     - 12.77 dB at ss_hot
+     - -12.48 dB at ff_cold
+     - 3.38 dB at ss_hot
+     - 6.67 mW
+   * - 1, 29a8a1c
+     - I_b2 from 8 to 10 times I_b1 (Mbuf1 and Mbuf2 from 80 to 100 um),
+       9 ohm rppd between the core's out and Cout
+     - -8.40 dBm
+     - -9.07 dBm
+     - 3.048
+     - 12.33 dB at ss_hot
+     - -13.04 dB at ff_cold
+     - 3.38 dB at ss_hot
+     - 6.99 mW
+
+Attempt 0 is the reference and counts as no attempt. Its S21, S22 and NF
+come from the runs of note 05 on commit dca00c7 at ss_hot and ff_cold, the
+corners where each was worst in the clean-clone run of commit bbe518b.
+Attempt 1 was run at all four corners.
+
+Attempt 1 meets both targets, at least -9 dBm at -40 dBm per tone and at
+least -10 dBm at -30 dBm, and holds every constraint, so it is kept. The
+follower current rises by 25 percent at the same current density, which
+keeps vcasc, node c and every margin at ss_cold where they were (the
+least is Mbuf1 at 0.107 V, and M7 keeps 0.125 V). The larger Mbuf2 and
+Mbuf1 lower the follower's output impedance, and the series rppd (22 by
+0.5 um, about 9 ohm) brings the impedance seen from RFOUT back, so S22
+improved at ff_cold while the gain into 50 ohm fell by 0.25 dB at ss_hot.
+The follower then swings a smaller share of its quiescent current per
+tone, and IM3 at the output fell by 2.9 dB at -40 dBm. The gain step stays
+between 11.59 dB (ss_cold) and 12.33 dB (tt) over every sample, the
+follower_step overshoot is at most 0.87 percent (ff_cold), and the supply
+rejection is at least 18.6 dB (ss_cold), each on the same commit. The
+change was chosen from single transients on the schematic at tt, run
+outside the project with an ideal 9 ohm resistor. Those read about 0.9 dB
+higher at -40 dBm than the extracted macro, but moved by nearly the same
+amount (1.35 against 1.39 dB).
+
+4. What is left
+---------------
+
+No second attempt was made. The figures above come from 30 mismatch
+samples per corner on signoff's default seeds, and the least S21 sample
+is 0.33 dB above the 12 dB target at ss_hot, which says nothing of other
+seeds. The larger resistor in the supply feed (Rs near 2.9 ohm) was not in
+the design when these figures were taken.
