@@ -176,6 +176,27 @@ def test_fifth_order_amplifier(tmp_path, a5):
         assert values["iip3_large_dbm"] > values["iip3_dbm"] + 0.3
 
 
+def test_levels_as_the_two_benches_give_them(tmp_path):
+    """The iip3 bench gives the figure and the slope, iip3_large one level alone."""
+    levels = amplifier_case(tmp_path, -A3, -A5)
+    full = figures(run(arguments(levels[0][0]), signoff_dir=tmp_path))
+    argv = arguments(levels[0][0])
+    index = argv.index("--large-file")
+    result = run(argv[:index] + argv[index + 4:], signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    rows = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(rows) == NAMES[:5]
+    assert float(rows["im3_slope"]) == pytest.approx(full["im3_slope"], abs=1e-6)
+
+    large_dbm = levels[2][0]
+    argv = ["--file", FILES[2], "--pin-dbm", repr(large_dbm)] + argv[argv.index("--tone1"):]
+    result = run(argv, signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    rows = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(rows) == NAMES[:4]
+    assert float(rows["iip3_dbm"]) == pytest.approx(full["iip3_large_dbm"], abs=1e-6)
+
+
 def test_swapped_levels(tmp_path):
     """The slope file given as the figure's file and back gives -3, not 3."""
     levels = amplifier_case(tmp_path, -A3)

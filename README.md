@@ -208,7 +208,7 @@ above the VDD bus, and R_d, Rf and Rdump stand in the two 10 um channels on eith
 C_hf column, so that each section's series resistance is drawn. VDD and VSS leave on the south
 edge. The core sits above the C_hf column, with gain_drv at the west end of the channel between
 the supply and the core, Cin (two 57.7 um plates, because one MIM may hold at most 5625 um2) and
-the RFIN, lg_in, gate and src pins on the west edge, Cout and RFOUT on the east edge, and Cd,
+the RFIN, lg_in, gate and src pins on the west edge, a 9 ohm rppd from the core's out to Cout, Cout and RFOUT on the east edge, and Cd,
 Rdamp, drain and vdd_rf on the north edge. vdd_chip, dump and vdd_rf run on 6 um of TopMetal1,
 which holds the macro's largest current of 7.5 mA many times over at the kit's densities for
 105 C. The floorplan is given in doc/notes/24-lean-supply-layout.rst. The picture below
@@ -237,10 +237,10 @@ node b) on Metal5. The matching that the circuit relies on is listed below.
 |---|---|---|
 | M2a : M2b | 1 : 3 | 6 um units of two fingers in one row (BBABBBABBBABBABBBABBBABB), shared cascode-node source, dummy poly at each end |
 | M3 : M1 | 1 : 24 fingers | one 5 um finger in M1's row, same orientation, same ring, dummy poly on both sides |
-| M4 : M3 | 2 : 1 | two fingers beside M3 in the same row, one gate bar |
-| Mref1 : Mbuf1 | 1 : 8 | one unit in the middle of Mbuf1's eight, one row, dummies at the ends |
-| Mref2 : Mbuf2 | 1 : 8 | same 5 um fingers and orientation, side by side |
-| M6 : M5 : M7 | 28 : 90 : 7 fingers | two rows in one NWell, each M6, M5, M6, M7 (M5 between the halves of M6), dummy poly at both ends and in every gap |
+| M4 : M3 | 1 : 1 | one finger beside M3 in the same row, one gate bar |
+| Mref1 : Mbuf1 | 1 : 10 | one unit in the middle of Mbuf1's ten (BBBBBABBBBB), one row, dummies at the ends |
+| Mref2 : Mbuf2 | 3 : 20 fingers | same 5 um fingers and orientation, side by side; Mref2 is 1.5 times a tenth of Mbuf2, because its low V_ds would hold node d under node c |
+| M6 : M5 : M7 | 56 : 90 : 14 fingers | two rows in one NWell, each 14 M6, 45 M5, 14 M6, 7 M7 (M5 between the halves of M6), dummy poly at both ends and in every gap |
 
 Every MIM has its top plate on the higher-impedance node (the gate for Cex, g2 for Cc1, node b
 for Cbat, lg_in for Cin, out for Cout, drain for Cd). Vias cover only the half of each finger
