@@ -15,8 +15,13 @@ SOURCES = {
     "model":      "model",
     "logic_sim":  "RTL, Icarus",
     "logic_flow": "routed, OpenROAD",
-    "rules":      "GDS",
-    "kit_lvs":    "GDS",
+    "rules":           "GDS",
+    "kit_lvs":         "GDS",
+    "antenna":         "GDS",
+    "macro_rules":     "GDS",
+    "macro_kit_lvs":   "GDS",
+    "macro_antenna":   "GDS",
+    "macro_footprint": "GDS",
 }
 EXTRACTED = "extracted"
 
