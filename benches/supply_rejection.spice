@@ -23,8 +23,10 @@ let peaking_db = onchip_peak - onchip_low
 
 * the two paths that add at the output
 * bounce_db is the die's VSS against the source, rf_supply_db vdd_rf against
-* the die's VSS; they add with a phase that only the circuit gives.
-let bounce = -db(v(VSS))
+* the die's VSS; they add with a phase that only the circuit gives. A package
+* that ties VSS to the board has no bounce at all, which reads 300 dB, because
+* db of an exact zero stops the run.
+let bounce = -db(mag(v(VSS)) + 1e-15)
 let rf_supply = -db(v(xdut.vdd_rf) - v(VSS))
 meas ac bounce_db find bounce at=2.14e9
 meas ac rf_supply_db find rf_supply at=2.14e9
