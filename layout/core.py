@@ -16,11 +16,11 @@ DEVICES = {
     "M3":    ("nmos", 5.0, 0.13, 1),
     "M4":    ("nmos", 5.0, 0.13, 1),
     "M5":    ("pmos", 5.0, 0.5,  90),
-    "M6":    ("pmos", 5.0, 0.5,  56),
+    "M6":    ("pmos", 5.0, 0.5,  70),
     "M7":    ("pmos", 5.0, 0.5,  14),
     "Mcb":   ("nmos", 2.5, 0.13, 1),
-    "Mbuf2": ("nmos", 5.0, 0.13, 20),
-    "Mref2": ("nmos", 5.0, 0.13, 3),
+    "Mbuf2": ("nmos", 6.25, 0.13, 16),
+    "Mref2": ("nmos", 6.25, 0.13, 3),
 }
 
 # steering pair: 6 um units of two fingers, one M2a unit in every four
@@ -28,13 +28,13 @@ STEER_FINGER = 6.0
 STEER_UNITS = "BBABBBABBBABBABBBABBBABB"
 
 # follower sink row: Mbuf1 units (B) around the Mref1 unit (A)
-SINK_FINGER = 5.0
-SINK_UNITS = "BBBBBABBBBB"
+SINK_FINGER = 6.25
+SINK_UNITS = "BBBBABBBB"
 
-# PMOS mirror rows, west to east
+# PMOS mirror rows, west to east, M6's halves swapped between the rows for a common centroid
 MIRROR_ROWS = (
-    (("M6", 14), ("M5", 45), ("M6", 14), ("M7", 7)),
-    (("M6", 14), ("M5", 45), ("M6", 14), ("M7", 7)),
+    (("M6", 18), ("M5", 45), ("M6", 17), ("M7", 7)),
+    (("M6", 17), ("M5", 45), ("M6", 18), ("M7", 7)),
 )
 
 # name      kind     width  length
@@ -64,18 +64,18 @@ SOUTH = -23.2
 NORTH = 68.4
 
 # mirror block under both rings, the lower row mirrored about the source bus
-MIRROR_X = 14.3
+MIRROR_X = 8.14
 ROW_Y = (-11.2, -18.6)
 DRAIN_BUS = ((-5.1, -3.6), (-21.2, -19.7))
 SOURCE_BUS = (-13.4, -11.4)
-MIRROR_RING = (9.8, -22.7, 91.5, -2.1)
-PGATE_X = 11.7          # pgate join of the two gate bars, west end
-IB1_X = 13.0            # ib1 join of the two rows, west end
+MIRROR_RING = (3.64, -22.7, 91.5, -2.1)
+PGATE_X = 5.54          # pgate join of the two gate bars, west end
+IB1_X = 6.84            # ib1 join of the two rows, west end
 VCASC_X = 88.8          # vcasc join of the two rows, east end
 
 # feeds into the mirror block
 IBIAS_X = 52.8
-PGATE_FEED_X = 55.27    # on M5's drain strip 31, upper row
+PGATE_FEED_X = 54.39    # on M5's drain strip 33, upper row
 VSS_X = 61.0
 VCASC_FEED_X = 84.8
 IB1_FEED_X = 86.2
@@ -236,55 +236,55 @@ def follower(core):
 
     # ib1 on the Mref1 gate, out to the east
     sink.gate_bar("top", units(pattern, "A"), x2=81.3)
-    core.stack(80.5, 13.0, 81.3, 13.8, "Metal1", "Metal3")
+    core.stack(80.5, 14.25, 81.3, 15.05, "Metal1", "Metal3")
 
     # out bus between the rows, to the east edge
-    sink.strips(drains(pattern, "B"), "Metal3", 15.5)
-    core.box("Metal3", sink.x - 0.2, 15.0, EAST, 18.0)
-    sink.strips(drains(pattern, "A"), "Metal2", 19.8)
+    sink.strips(drains(pattern, "B"), "Metal3", 16.75)
+    core.box("Metal3", sink.x - 0.2, 16.25, EAST, 19.25)
+    sink.strips(drains(pattern, "A"), "Metal2", 21.05)
 
     # follower row: Mbuf2 and Mref2 side by side
     kind, finger, length, fingers = DEVICES["Mbuf2"]
-    mbuf2 = core.mos(kind, finger, length, fingers, 68.5, 21.5)
+    mbuf2 = core.mos(kind, finger, length, fingers, 68.5, 22.75)
     kind, finger, length, fingers = DEVICES["Mref2"]
-    mref2 = core.mos(kind, finger, length, fingers, mbuf2.right + 1.04, 21.5)
+    mref2 = core.mos(kind, finger, length, fingers, mbuf2.right + 1.04, 22.75)
     mbuf2.dummies()
     mref2.dummies()
-    mbuf2.strips(range(0, mbuf2.fingers + 1, 2), "Metal3", 17.5)
-    mbuf2.strips(range(1, mbuf2.fingers + 1, 2), "Metal2", 29.0)
-    core.box("Metal2", mbuf2.x - 0.2, 28.5, mbuf2.right + 0.2, 30.5)
+    mbuf2.strips(range(0, mbuf2.fingers + 1, 2), "Metal3", 18.75)
+    mbuf2.strips(range(1, mbuf2.fingers + 1, 2), "Metal2", 31.5)
+    core.box("Metal2", mbuf2.x - 0.2, 31.0, mbuf2.right + 0.2, 33.0)
     mbuf2.gate_bar("top", [list(range(mbuf2.fingers))], x1=66.5)
-    core.stack(66.5, 26.5, 67.3, 27.3, "Metal1", "Metal5")
+    core.stack(66.5, 29.0, 67.3, 29.8, "Metal1", "Metal5")
 
     # node d between Mref1's drain and Mref2's sources
-    mref2.strips(range(0, mref2.fingers + 1, 2), "Metal2", 19.5)
-    core.box("Metal2", sink.strip(2 * pattern.index("A") + 1) - 0.3, 19.2, mref2.right + 0.2, 19.8)
+    mref2.strips(range(0, mref2.fingers + 1, 2), "Metal2", 20.75)
+    core.box("Metal2", sink.strip(2 * pattern.index("A") + 1) - 0.3, 20.45, mref2.right + 0.2, 21.05)
 
     # Mref2 drain on ib1, gate on vcasc
-    mref2.strips(range(1, mref2.fingers + 1, 2), "Metal2", 29.0)
-    core.box("Metal2", mref2.x - 0.1, 28.5, mref2.right + 0.1, 30.5)
-    core.stack(mref2.x - 0.1, 29.2, mref2.right + 0.1, 30.5, "Metal2", "Metal3")
+    mref2.strips(range(1, mref2.fingers + 1, 2), "Metal2", 31.5)
+    core.box("Metal2", mref2.x - 0.1, 31.0, mref2.right + 0.1, 33.0)
+    core.stack(mref2.x - 0.1, 31.7, mref2.right + 0.1, 33.0, "Metal2", "Metal3")
     mref2.gate_bar("top", [list(range(mref2.fingers))], x2=83.05)
-    core.stack(82.25, 26.6, 83.05, 27.4, "Metal1", "Metal3")
+    core.stack(82.25, 29.1, 83.05, 29.9, "Metal1", "Metal3")
 
     # R_L from vdd_rf to node a
     kind, width, length = RESISTORS["RL"]
-    rl = core.resistor(kind, width, length, 70.5, 31.6)
+    rl = core.resistor(kind, width, length, 70.5, 34.1)
     x, y = rl.connect(core, "bottom", "Metal2")
-    core.box("Metal2", x - 1.0, 30.0, x + 1.0, y)
+    core.box("Metal2", x - 1.0, 32.5, x + 1.0, y)
     x, y = rl.connect(core, "top", "Metal3")
-    core.wire("Metal3", 0.8, (61.4, 28.4), (61.4, 35.0), (x, 35.0), (x, y))
+    core.wire("Metal3", 0.8, (61.4, 28.4), (61.4, 37.5), (x, 37.5), (x, y))
 
     # Rb2 from vcasc to g2
     kind, width, length = RESISTORS["Rb2"]
-    rb2 = core.resistor(kind, width, length, 82.8, 30.6)
+    rb2 = core.resistor(kind, width, length, 82.8, 33.1)
     x, y = rb2.connect(core, "bottom", "Metal2")
-    core.wire("Metal2", 0.6, (x, y), (x, 27.0), (82.65, 27.0))
+    core.wire("Metal2", 0.6, (x, y), (x, 29.5), (82.65, 29.5))
     x, y = rb2.connect(core, "top", "Metal5")
     g2 = core.places["g2_landing"]
     g2_x = (g2[0] + g2[2]) / 2
-    core.wire("Metal5", 1.0, (g2_x, (g2[1] + g2[3]) / 2), (g2_x, 26.9), (66.9, 26.9))
-    core.wire("Metal5", 1.0, (g2_x, 36.8), (x, 36.8), (x, y))
+    core.wire("Metal5", 1.0, (g2_x, (g2[1] + g2[3]) / 2), (g2_x, 29.4), (66.9, 29.4))
+    core.wire("Metal5", 1.0, (g2_x, 39.3), (x, 39.3), (x, y))
 
     # Rb1 from node b, its bottom end on the node b bar, to ib1
     kind, width, length = RESISTORS["Rb1"]
@@ -292,14 +292,14 @@ def follower(core):
     x, y = rb1.terminal("bottom")
     core.box("Metal1", x - 0.3, 7.2, x + 0.3, y + 0.2)
     x, y = rb1.connect(core, "top", "Metal3")
-    core.wire("Metal3", 0.8, (x, y), (x, 13.4))
+    core.wire("Metal3", 0.8, (x, y), (x, 14.65))
 
     # ib1 from Mref1's gate, Rb1 and Mref2's drain, down to the mirror block on Metal4
-    core.wire("Metal3", 0.8, (80.9, 13.4), (IB1_FEED_X, 13.4))
-    core.wire("Metal3", 0.8, (80.2, 29.85), (IB1_FEED_X, 29.85))
-    core.pad(IB1_FEED_X, 13.4, "Metal3", "Metal4")
-    core.pad(IB1_FEED_X, 29.85, "Metal3", "Metal4")
-    core.wire("Metal4", 0.8, (IB1_FEED_X, 29.85), (IB1_FEED_X, -0.4))
+    core.wire("Metal3", 0.8, (80.9, 14.65), (IB1_FEED_X, 14.65))
+    core.wire("Metal3", 0.8, (mref2.x + 0.3, 32.35), (IB1_FEED_X, 32.35))
+    core.pad(IB1_FEED_X, 14.65, "Metal3", "Metal4")
+    core.pad(IB1_FEED_X, 32.35, "Metal3", "Metal4")
+    core.wire("Metal4", 0.8, (IB1_FEED_X, 32.35), (IB1_FEED_X, -0.4))
 
     # cascode-reference bias: Mcb and Rcb
     kind, finger, length, fingers = DEVICES["Mcb"]
@@ -317,20 +317,20 @@ def follower(core):
     core.box("Metal1", x - 0.3, 1.0, x + 0.3, y + 0.2)
 
     # vcasc from Mref2's gate and Mcb, down to the mirror block on Metal4
-    core.wire("Metal3", 0.8, (82.65, 27.0), (VCASC_FEED_X, 27.0))
-    core.pad(VCASC_FEED_X, 27.0, "Metal3", "Metal4")
-    core.wire("Metal4", 0.8, (VCASC_FEED_X, 27.0), (VCASC_FEED_X, -4.35))
+    core.wire("Metal3", 0.8, (82.65, 29.5), (VCASC_FEED_X, 29.5))
+    core.pad(VCASC_FEED_X, 29.5, "Metal3", "Metal4")
+    core.wire("Metal4", 0.8, (VCASC_FEED_X, 29.5), (VCASC_FEED_X, -4.35))
 
-    core.ring(64.5, 1.0, 90.0, 36.5)
+    core.ring(64.5, 1.0, 90.0, 39.0)
 
     # node b from Cbat, node a under Cbat
-    cbat = core.capacitor(CAPACITORS["Cbat"], 66.5, 41.0)
+    cbat = core.capacitor(CAPACITORS["Cbat"], 66.5, 43.5)
     landing = cbat.top_tab("east", "Metal5", length=2.0)
     core.wire("Metal5", 1.0, ((landing[0] + landing[2]) / 2, (landing[1] + landing[3]) / 2),
               (87.9, 7.6))
     tab = cbat.bottom_tab("south", "Metal4", length=2.5, span=(3.5, 11.5))
-    core.wire("Metal4", 1.0, (74.0, tab[1]), (74.0, 29.5))
-    core.pad(74.0, 29.5, "Metal2", "Metal4", size=1.0)
+    core.wire("Metal4", 1.0, (74.0, tab[1]), (74.0, 32.0))
+    core.pad(74.0, 32.0, "Metal2", "Metal4", size=1.0)
     core.places["node_a_y"] = (tab[1] + tab[3]) / 2
 
 
@@ -446,7 +446,7 @@ def pins(core):
     # east edge
     node_a_y = core.places["node_a_y"]
     core.box("Metal4", 74.0, node_a_y - 0.5, EAST, node_a_y + 0.5)
-    core.label("out", "Metal3", EAST - 0.3, 16.5)
+    core.label("out", "Metal3", EAST - 0.3, 17.75)
     core.label("node_a", "Metal4", EAST - 0.3, node_a_y)
 
     # south edge, over the mirror block on Metal4 but vdd_chip off its ring

@@ -205,7 +205,7 @@ class Mos:
         core = self.core
         # Vias over the half of the finger nearer the bus only, so that facing
         # source and drain strips overlap little on Metal2 and above.
-        reach = max(HALF_STRIP * self.finger, 1.0)
+        reach = snap(max(HALF_STRIP * self.finger, 1.0))
         if to_y < self.bottom:
             low, high = self.bottom + 0.1, self.bottom + reach
         else:

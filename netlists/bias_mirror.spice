@@ -14,8 +14,9 @@ XM3    ibias ibias vss   vss  sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=
 XM4    pgate ibias vss   vss  sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * 0.5 um for output resistance; 0.43 uA/um, which takes 15 mV off M7's V_dsat at ss_cold
 XM5    pgate pgate vdd_chip vdd_chip sg13_lv_pmos w=450u l=0.5u ng=90 ad=85.5p as=87p pd=484.2u ps=494.8u
-* I_b1 source, 56 of M5's 90 fingers for near 120 uA, so I_b2 near 1.2 mA
-XM6    ib1   pgate vdd_chip vdd_chip sg13_lv_pmos w=280u l=0.5u ng=56 ad=53.2p as=56.2p pd=301.28u ps=322.48u
+* I_b1 source, 70 of M5's 90 fingers for near 150 uA, so I_b2 = 8 I_b1 near 1.2 mA
+* junctions for the four drawn pieces of 18, 17, 17 and 18 fingers
+XM6    ib1   pgate vdd_chip vdd_chip sg13_lv_pmos w=350u l=0.5u ng=70 ad=68p as=71p pd=387.2u ps=408.4u
 * cascode-reference bias source, a quarter of I_b1
 XM7    vcasc pgate vdd_chip vdd_chip sg13_lv_pmos w=70u l=0.5u ng=14 ad=14.8p as=14.8p pd=85.92u ps=85.92u
 
