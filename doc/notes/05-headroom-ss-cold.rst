@@ -53,9 +53,11 @@ Fix for the larger drop
 
 The margins below come from ``make margins`` on the schematic at ss_cold
 (``signoff sim design/beilna_design.toml margins --corner ss_cold
---schematic``), on commit dca00c7. The last column comes from the same
+--schematic``), on commit dca00c7. The column after it comes from the same
 deck with VDD lowered by 22 mV (1.118 V), run outside the project, which
-lowers VDD_rf by 22 mV too, so it overstates the drop that M1 sees.
+lowers VDD_rf by 22 mV too, so it overstates the drop that M1 sees. The
+last column is the same ``make margins`` run (build/margins) on commit
+ac29425, which restores the follower's mirror ratio of 8 (see below).
 
 .. list-table::
    :header-rows: 1
@@ -65,41 +67,49 @@ lowers VDD_rf by 22 mV too, so it overstates the drop that M1 sees.
      - before
      - commit dca00c7
      - VDD 22 mV lower
+     - commit ac29425
    * - cascode
      - M1
      - 0.119 V
      - 0.119 V
      - 0.101 V
+     - 0.118 V
    * - cascode
      - M2a
      - 0.530 V
      - 0.530 V
      - 0.528 V
+     - 0.529 V
    * - follower output
      - Mbuf2
      - 0.576 V
      - 0.583 V
      - 0.568 V
+     - 0.550 V
    * - follower output
      - Mbuf1
      - 0.115 V
      - 0.109 V
      - 0.105 V
+     - 0.112 V
    * - follower reference
      - M6 (I_b1 source)
      - 0.373 V
      - 0.388 V
      - 0.367 V
+     - 0.388 V
    * - follower reference
      - Mref1, Mref2
      - 0.100 V, 0.227 V
      - 0.116 V, 0.223 V
      - 0.113 V, 0.227 V
+     - 0.120 V, 0.214 V
    * - cascode-reference bias
      - M7
      - 0.102 V
      - 0.125 V
      - 0.108 V
+     - 0.121 V
 
 At commit dca00c7 the series drops at ss_cold are 11.0 mV in Rs and
 25.6 mV in Rf, 37 mV ahead of the cascode gate against a budget of 50 mV.
@@ -155,3 +165,15 @@ on that commit gives M1 0.117 V, Mbuf1 0.107 V, Mref1 0.116 V and M7
 0.125 V, with 11.5 mV dropped in Rs and 26.9 mV in Rf (38.4 mV). With VDD
 22 mV lower in the same deck, run outside the project, M7 keeps 0.108 V
 and Mbuf1 0.103 V, and with VDD 13 mV lower M1 keeps 0.107 V.
+
+Commit ac29425 restores I_b2/I_b1 = 8, which the IIP3 change had set to
+10, at the same current densities. Mbuf1 and Mbuf2 stay at 100 um as 16
+fingers of 6.25 um, Mref1 is one unit of two such fingers (12.5 um),
+Mref2 is 18.75 um in three fingers, and M6 has 70 fingers, so I_b1 rises
+to about 150 uA and I_b2 stays near 1.2 mA. The ``make margins`` run on
+that commit gives the last column of the first table, with 16.8 mV
+dropped in Rs and 21.5 mV in Rf (38.3 mV), node c at 0.264 V and node d
+at 0.273 V. The same deck with the sizing of commit 3b02cb3 put back
+(ratio 10, run outside the project) gives Mbuf1 0.107 V and Mref1
+0.116 V with the other stacks within 1 mV, so the correction gains 5 and
+4 mV there and every stack keeps at least 0.1 V.

@@ -238,9 +238,9 @@ node b) on Metal5. The matching that the circuit relies on is listed below.
 | M2a : M2b | 1 : 3 | 6 um units of two fingers in one row (BBABBBABBBABBABBBABBBABB), shared cascode-node source, dummy poly at each end |
 | M3 : M1 | 1 : 24 fingers | one 5 um finger in M1's row, same orientation, same ring, dummy poly on both sides |
 | M4 : M3 | 1 : 1 | one finger beside M3 in the same row, one gate bar |
-| Mref1 : Mbuf1 | 1 : 10 | one unit in the middle of Mbuf1's ten (BBBBBABBBBB), one row, dummies at the ends |
-| Mref2 : Mbuf2 | 3 : 20 fingers | same 5 um fingers and orientation, side by side; Mref2 is 1.5 times a tenth of Mbuf2, because its low V_ds would hold node d under node c |
-| M6 : M5 : M7 | 56 : 90 : 14 fingers | two rows in one NWell, each 14 M6, 45 M5, 14 M6, 7 M7 (M5 between the halves of M6), dummy poly at both ends and in every gap |
+| Mref1 : Mbuf1 | 1 : 8 | units of two 6.25 um fingers, one Mref1 unit in the middle of Mbuf1's eight (BBBBABBBB), one row, dummies at the ends |
+| Mref2 : Mbuf2 | 3 : 16 fingers | same 6.25 um fingers and orientation, side by side; Mref2 is 1.5 times an eighth of Mbuf2, because its low V_ds would hold node d under node c |
+| M6 : M5 : M7 | 70 : 90 : 14 fingers | two rows in one NWell, 18 M6, 45 M5, 17 M6, 7 M7 above and 17, 45, 18, 7 below, so that M6 and M5 share one centroid, dummy poly at both ends and in every gap |
 
 Every MIM has its top plate on the higher-impedance node (the gate for Cex, g2 for Cc1, node b
 for Cbat, lg_in for Cin, out for Cout, drain for Cd). Vias cover only the half of each finger
