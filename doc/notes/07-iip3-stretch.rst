@@ -164,6 +164,71 @@ outside the project with an ideal 9 ohm resistor. Those read about 0.9 dB
 higher at -40 dBm than the extracted macro, but moved by nearly the same
 amount (1.35 against 1.39 dB).
 
+Attempt 1 set I_b2 to ten times I_b1 and so broke the follower's required
+I_b2/I_b1 = 8. Commit ac29425 corrects it without a new attempt, at the
+same current and current densities. Mbuf1 and Mbuf2 stay at 100 um but
+are drawn as 16 fingers of 6.25 um, Mref1 is one unit of two such fingers
+(12.5 um, exactly an eighth of Mbuf1), Mref2 is 18.75 um in three
+fingers, and M6 grows from 56 to 70 fingers, which raises I_b1 from about
+120 to 150 uA. An operating point of the margins deck at ss_cold on the
+schematic, run outside the project, gives I_b1 151.5 uA and I_b2 1.203 mA
+against 121.1 uA and 1.201 mA with the ratio of 10. The figures of that
+commit on the extracted macro are listed below, each from ``signoff sim
+signoff/beilna.toml BENCH --corner CORNER --out build/run/NAME``
+(NAME is the bench and corner, and iip3_ratio8 and iip3_large_ratio8 for
+the two-tone pair, run side by side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - attempt 1, 29a8a1c
+     - commit ac29425
+   * - IIP3 at -40 dBm
+     - tt
+     - -8.40 dBm
+     - -8.28 dBm
+   * - IIP3 at -30 dBm
+     - tt
+     - -9.07 dBm
+     - -8.96 dBm
+   * - IM3 slope
+     - tt
+     - 3.048
+     - 3.048
+   * - S21, least of 30 samples
+     - ss_hot
+     - 12.33 dB
+     - 12.34 dB
+   * - worst S22 in band
+     - ff_cold
+     - -13.04 dB
+     - -12.90 dB
+   * - NF, high gain
+     - ss_hot
+     - 3.38 dB
+     - 3.35 dB
+   * - power
+     - tt
+     - 6.99 mW
+     - 7.03 mW
+   * - gain step over every sample
+     - ss_cold, tt
+     - 11.59 dB, 12.33 dB
+     - 11.57 dB, 12.30 dB
+   * - follower_step overshoot
+     - ff_cold
+     - 0.87 percent
+     - 0.83 percent
+
+The attempt 1 column repeats the table above, whose runs came before the
+supply feed was resized (section 4), while commit ac29425 includes the
+resized feed. The least S21 sample at the other corners is 13.94 dB (tt),
+13.65 dB (ss_cold) and 14.15 dB (ff_cold). The power rises by the 30 uA
+added to I_b1. The headroom at ss_cold is in note 05, where Mbuf1 keeps
+0.112 V. The supply rejection was not rerun.
+
 4. What is left
 ---------------
 
