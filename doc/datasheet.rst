@@ -15,8 +15,10 @@ The input stage is a power-constrained simultaneous noise and input match
 (PCSNIM) cascode, inductively degenerated, with a capacitor across the input
 device. A current-steering cascode pair moves three quarters of the signal
 current into a dump node in low gain. The drain tank drives a
-quasi-floating-gate (QFG) class-AB voltage follower, which sets the 50 ohm
-output. A bias mirror takes the 200 uA reference from IBIAS. The supply comes
+quasi-floating-gate (QFG) class-AB voltage follower. The follower's own
+output impedance lies under 50 ohm, and a 9 ohm series rppd brings the
+output to 50 ohm, so the follower runs at a higher loop gain for linearity.
+A bias mirror takes the 200 uA reference from IBIAS. The supply comes
 in through a bond wire and a damped cap_cmim decap, and a second RC section
 feeds the RF load. beilna_ctrl synchronises GAIN_HI to the baseband clock
 and drives the steering pair's gate driver.
@@ -36,13 +38,14 @@ The block diagram is shown below.
                     ^                        ^        |
                   IBIAS                  gain_drv   Cc1
                                              ^        |
-    GAIN_HI --> beilna_ctrl (VDDD, CLK, RST_N)      QFG follower --Cout--> RFOUT
+    GAIN_HI --> beilna_ctrl (VDDD, CLK, RST_N)   QFG follower --Rout--Cout--> RFOUT
 
 Every MOS device is sg13_lv, every resistor rppd or rhigh and every capacitor
 cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10 at 2.14 GHz. The
 rest of the macro, beilna_macro, is drawn and extracted: the core (cascode,
 steering pair, bias mirror and follower), the supply network, gain_drv, the
-DC blocks Cin and Cout, and the tank's Cd and Rdamp. Every figure of this
+DC blocks Cin and Cout, the 9 ohm output resistor Rout, and the tank's Cd
+and Rdamp. Every figure of this
 datasheet is taken in the package of section 2.1.
 
 2. Ports
@@ -467,14 +470,16 @@ simulated.
 10. Layout
 ==========
 
-beilna_macro measures 554.7 by 515.05 um (285,698 um2) without its three
-inductors. With each inductor as a keep-out, sized from the kit's inductor2
-PCell at 10 um width and 2.1 um spacing for its value plus 25 um, the macro
-and its inductors take 775,247 um2 (``make plots``, doc/plots/plot_macro.py).
-The picture below shows the floorplan: the decap array to the south, the core
-above it, gain_drv at the west end of the channel between them, Cin and the
-input pins on the west edge, Cout and RFOUT on the east, and Cd, Rdamp and
-the tank's pins on the north.
+beilna_macro measures 477.2 by 350.05 um (167,044 um2) without its three
+inductors, against the 180,000 um2 that the macro row allows. With each
+inductor as a keep-out, sized from the kit's inductor2 PCell at 10 um width
+and 2.1 um spacing for its value plus 25 um, the macro and its inductors
+take 636,734 um2 (``make plots``, doc/plots/plot_macro.py). The picture below
+shows the floorplan: the decap array of two rows of six plates to the south,
+the core above its C_hf column, gain_drv at the west end of the channel
+between them, Cin and the input pins on the west edge, the 9 ohm output
+resistor, Cout and RFOUT on the east, and Cd, Rdamp and the tank's pins on
+the north.
 
 .. image:: plots/macro_layout.png
    :width: 560
@@ -490,14 +495,17 @@ are listed in the README.
 .. image:: plots/core_layout.png
    :width: 480
 
+The macro holds 83,524 um2 of MIM (layout/footprint.py on the drawn GDS,
+row macro_mim_area), 47.8 percent of the kit's recommended total for a whole
+chip (MIM.gR, 174,800 um2), against a budget of half. The twelve decap
+plates take 66,603 um2 of it.
+
 Density is left to the chip's fill. The kit's density rules, run on the
-macro alone with ``run_drc.py --density_only`` on the GDS that layout/macro.py draws,
+macro alone with ``run_drc.py --density_only`` on the GDS of commit e74986c,
 give the figures below. The minimum densities fail, as they must on a macro
-without fill. Metal5 is over its maximum, because the bottom plates of the
-decap array are Metal5, and fill cannot lower it. The chip must take this
-into account in its own density windows. The macro's MIM area is
-172,330 um2, under the kit's recommended 174,800 um2 for a whole chip
-(MIM.gR), so a chip that holds beilna has little MIM to spare.
+without fill. Metal5, which holds the bottom plates of every MIM, stays
+under the kit's 60 percent maximum, and the chip must count its 55.5 percent
+in its own density windows.
 
 .. list-table::
    :header-rows: 1
@@ -506,19 +514,19 @@ into account in its own density windows. The macro's MIM area is
      - density over the macro
      - kit's range
    * - Activ
-     - 0.47 %
+     - 0.97 %
      - 35 to 55 %
    * - GatPoly
-     - 0.25 %
+     - 0.51 %
      - at least 15 %
    * - Metal1 to Metal4
-     - 0.35 to 1.17 %
+     - 0.67 to 1.68 %
      - 35 to 60 %
    * - Metal5
-     - 65.87 %
+     - 55.54 %
      - 35 to 60 %
    * - TopMetal1
-     - 64.92 %
+     - 54.81 %
      - 25 to 70 %
    * - TopMetal2
      - 0 %

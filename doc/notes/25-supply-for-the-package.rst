@@ -30,9 +30,9 @@ Sweep
   schematic supply around the extracted core of commit ac0fc24, each in its
   own copy of the project. The drawn macro reads about 2.2 dB under these
   figures (section 8.7 of the plan), so a network was kept only if it left
-  at least 20.2 dB here. The figures below come from that run on commit
-  a3cdb3b's supply bench; the M7 margin is the core's before its own repair
-  (doc/notes/05-headroom-ss-cold.rst).
+  at least 20.2 dB here. The figures below come from that run at commit
+  796eaad, with the core of commit ac0fc24, before its own repair for the
+  larger drop (doc/notes/05-headroom-ss-cold.rst).
 
 .. list-table::
    :header-rows: 1
