@@ -97,15 +97,17 @@ Sensitivity runs
 Pad order, wire length and VSS count
 ------------------------------------
 
-The figures below were made by ``make sensitivity`` on branch package-order
-at commit 8f00a26, on the extracted macro (Magic, capacitance only) in its
-package, with the inductors from their SPICE netlist. The supply network was
-the one of commit ac0fc24. Each variant is a package file under
-design/package/, typed out by design/package/make_variants.py, and
-six_wires holds the same netlist as the benches' package. A rejection is
-the lower of the two gain modes, S11 the worse of both modes over the band,
-S22 the worst of both modes and both corners, and K the least of both modes
-and both corners.
+The figures below were made by ``make sensitivity`` at commit e74986c, on
+the lean macro (the supply network of doc/notes/25-supply-for-the-package.rst
+and the follower of doc/notes/07-iip3-stretch.rst), extracted by Magic
+(capacitance only) in its package, with the inductors from their SPICE
+netlist. Each variant is a package file under design/package/, typed out by
+design/package/make_variants.py, and six_wires holds the same netlist as the
+benches' package. A rejection is the lower of the two gain modes, S11 the
+worse of both modes over the band, S22 the worst of both modes and both
+corners, and K the least of both modes and both corners. The same runs on
+the macro of commit ac0fc24, before the decap was resized, moved the same
+figures by similar amounts.
 
 The supply bench gave the rejection below at each corner.
 
@@ -119,52 +121,52 @@ The supply bench gave the rejection below at each corner.
      - ff_cold
      - largest peaking
    * - six VSS wires (the design)
-     - 18.58 dB
-     - 18.25 dB
-     - 19.24 dB
-     - 19.18 dB
-     - 0.07 dB
+     - 19.39 dB
+     - 19.31 dB
+     - 20.17 dB
+     - 19.73 dB
+     - 0 dB
    * - every wire 20 percent shorter
-     - 18.34 dB
-     - 18.02 dB
-     - 19.03 dB
-     - 18.90 dB
+     - 19.30 dB
+     - 19.28 dB
+     - 20.16 dB
+     - 19.50 dB
      - 0 dB
    * - every wire 20 percent longer
-     - 18.81 dB
-     - 18.45 dB
-     - 19.42 dB
-     - 19.44 dB
-     - 0.24 dB
+     - 19.53 dB
+     - 19.40 dB
+     - 20.25 dB
+     - 19.97 dB
+     - 0.12 dB
    * - VDD wire shorter, VSS wires longer
-     - 15.55 dB
-     - 15.24 dB
-     - 16.23 dB
-     - 16.12 dB
+     - 16.28 dB
+     - 16.21 dB
+     - 17.07 dB
+     - 16.65 dB
      - 0 dB
    * - VDD wire longer, VSS wires shorter
-     - 21.84 dB
-     - 21.47 dB
-     - 22.46 dB
-     - 22.47 dB
-     - 0.19 dB
+     - 22.77 dB
+     - 22.69 dB
+     - 23.56 dB
+     - 23.03 dB
+     - 0.07 dB
    * - coupled, README pad order
-     - 30.14 dB
-     - 30.10 dB
-     - 31.12 dB
-     - 30.16 dB
+     - 26.94 dB
+     - 29.07 dB
+     - 30.17 dB
+     - 24.99 dB
      - 0 dB
    * - coupled, RFIN beside LS_RTN
-     - 24.82 dB
-     - 24.56 dB
-     - 25.58 dB
-     - 25.26 dB
+     - 24.88 dB
+     - 25.85 dB
+     - 26.81 dB
+     - 23.79 dB
      - 0 dB
    * - coupled, VDD two pads from LS_RTN
-     - 11.16 dB
-     - 11.34 dB
-     - 12.82 dB
-     - 10.90 dB
+     - 11.92 dB
+     - 12.09 dB
+     - 13.45 dB
+     - 11.83 dB
      - 0 dB
 
 The sparam bench gave the figures below in the same run.
@@ -180,73 +182,73 @@ The sparam bench gave the figures below in the same run.
      - S22
      - least K
    * - six VSS wires (the design)
-     - 13.08 dB
-     - 14.74 dB
-     - -16.01 dB
-     - -14.69 dB
-     - -12.41 dB
-     - 268
+     - 12.92 dB
+     - 14.70 dB
+     - -16.29 dB
+     - -14.56 dB
+     - -12.90 dB
+     - 295
    * - every wire 20 percent shorter
-     - 13.47 dB
-     - 15.21 dB
-     - -13.09 dB
-     - -13.29 dB
-     - -12.41 dB
-     - 260
+     - 13.31 dB
+     - 15.16 dB
+     - -13.27 dB
+     - -13.23 dB
+     - -12.90 dB
+     - 301
    * - every wire 20 percent longer
-     - 12.70 dB
-     - 14.30 dB
-     - -18.32 dB
-     - -15.14 dB
-     - -12.42 dB
-     - 268
+     - 12.53 dB
+     - 14.25 dB
+     - -18.68 dB
+     - -14.94 dB
+     - -12.91 dB
+     - 290
    * - VDD wire shorter, VSS wires longer
-     - 13.08 dB
-     - 14.74 dB
-     - -15.98 dB
-     - -14.64 dB
-     - -12.41 dB
-     - 264
+     - 12.92 dB
+     - 14.70 dB
+     - -16.25 dB
+     - -14.50 dB
+     - -12.90 dB
+     - 292
    * - VDD wire longer, VSS wires shorter
-     - 13.08 dB
-     - 14.74 dB
-     - -16.05 dB
-     - -14.76 dB
-     - -12.42 dB
-     - 263
+     - 12.91 dB
+     - 14.70 dB
+     - -16.33 dB
+     - -14.63 dB
+     - -12.91 dB
+     - 295
    * - coupled, README pad order
-     - 13.22 dB
-     - 14.92 dB
-     - -14.97 dB
-     - -14.62 dB
-     - -12.41 dB
-     - 254
+     - 13.06 dB
+     - 14.88 dB
+     - -15.20 dB
+     - -14.51 dB
+     - -12.89 dB
+     - 239
    * - coupled, RFIN beside LS_RTN
-     - 13.77 dB
-     - 15.59 dB
-     - -10.36 dB
-     - -10.50 dB
-     - -12.41 dB
-     - 230
+     - 13.61 dB
+     - 15.55 dB
+     - -10.48 dB
+     - -10.52 dB
+     - -12.90 dB
+     - 226
    * - coupled, VDD two pads from LS_RTN
-     - 13.22 dB
-     - 14.92 dB
-     - -14.95 dB
-     - -14.62 dB
-     - -12.44 dB
-     - 241
+     - 13.05 dB
+     - 14.87 dB
+     - -15.22 dB
+     - -14.45 dB
+     - -12.98 dB
+     - 167
 
-Scaling every wire together moves S11 by up to 2.9 dB and S21 by 0.4 to
-0.5 dB, and the rejection by less than 0.3 dB, because the ratio of the VSS
+Scaling every wire together moves S11 by up to 3.0 dB and S21 by about
+0.4 dB, and the rejection by less than 0.3 dB, because the ratio of the VSS
 wires to the VDD wire is kept. Scaling VDD against VSS moves the rejection by
-3.0 to 3.3 dB either way and leaves the S-parameters within 0.07 dB. Coupling of 0.3
-between neighbouring wires in the README's order raises the rejection by
-11 to 12 dB and costs 1 dB of S11 at ss_hot. With RFIN beside LS_RTN the same
-coupling costs 5.6 dB of S11 at ss_hot and 4.2 dB at ff_cold, and raises S21
-by up to 0.85 dB. With VDD two pads from LS_RTN, so that one VSS wire
-neighbours both, the rejection falls to 10.90 dB and misses its 15 dB row at
-every corner. In a supply run at ss_cold with the wires' currents printed,
-made outside the target on the same package files and macro, the two VSS
+3.1 to 3.4 dB either way and leaves the S-parameters within 0.1 dB. Coupling
+of 0.3 between neighbouring wires in the README's order raises the rejection
+by 5 to 10 dB and costs 1.1 dB of S11 at ss_hot. With RFIN beside LS_RTN the
+same coupling takes S11 to -10.48 dB at ss_hot and -10.52 dB at ff_cold, and
+raises S21 by up to 0.85 dB. With VDD two pads from LS_RTN, so that one VSS
+wire neighbours both, the rejection falls to 11.83 dB and misses its 15 dB
+row at every corner. In a supply run at ss_cold with the wires' currents
+printed, made outside the target on the macro of commit ac0fc24, the two VSS
 wires beside VDD carried 66 of the 89 mA per volt in the VDD wire at
 2.14 GHz, and LS_RTN's wire carried 0.29 mA in the README's order against
 2.39 mA with VDD two pads from LS_RTN. The model couples neighbours alone, so
@@ -268,37 +270,37 @@ table).
      - largest peaking
      - budget
    * - 3
-     - 13.33 dB
-     - 13.05 dB
-     - 14.04 dB
-     - 13.86 dB
-     - 0.20 dB
+     - 13.84 dB
+     - 13.75 dB
+     - 14.62 dB
+     - 14.27 dB
+     - 0.07 dB
      - missed
    * - 4
-     - 15.43 dB
-     - 15.13 dB
-     - 16.12 dB
-     - 15.98 dB
-     - 0.14 dB
+     - 16.04 dB
+     - 15.95 dB
+     - 16.81 dB
+     - 16.45 dB
+     - 0 dB
      - missed
    * - 5
-     - 17.13 dB
-     - 16.82 dB
-     - 17.81 dB
-     - 17.71 dB
-     - 0.10 dB
+     - 17.85 dB
+     - 17.76 dB
+     - 18.62 dB
+     - 18.23 dB
+     - 0 dB
      - missed
    * - 6
-     - 18.58 dB
-     - 18.25 dB
-     - 19.24 dB
-     - 19.18 dB
-     - 0.07 dB
+     - 19.39 dB
+     - 19.31 dB
+     - 20.17 dB
+     - 19.73 dB
+     - 0 dB
      - held
 
-With this supply network six wires are the fewest that hold the budget.
-Three miss the 15 dB row at every corner, and four meet it by 0.13 dB at
-ss_cold. The count is taken again on the resized supply network.
+Six wires are the fewest that hold the budget, as with the supply network
+before the resize. Five leave 17.76 dB at ss_cold, three miss the 15 dB row
+at every corner, and four meet it by 0.95 dB at ss_cold.
 
 The ground variants of the section above gave the figures below in the same
 run, where the lowest sample is the lowest high-gain S21 of the step bench's
@@ -316,37 +318,34 @@ run, where the lowest sample is the lowest high-gain S21 of the step bench's
      - lowest sample
      - step ss_hot
    * - three VSS wires
-     - 13.33 dB
-     - 13.05 dB
+     - 13.84 dB
+     - 13.75 dB
      - 0 dB
-     - 13.08 dB
-     - 257
-     - 12.55 dB
-     - 11.87 dB
+     - 12.92 dB
+     - 266.57
+     - 12.34 dB
+     - 11.79 dB
    * - common ground
-     - 6.49 dB
-     - 7.04 dB
+     - 6.77 dB
+     - 7.41 dB
      - 0 dB
-     - 12.39 dB
-     - 3.25
-     - 11.91 dB
-     - 11.23 dB
+     - 12.28 dB
+     - 3.28
+     - 11.76 dB
+     - 11.19 dB
    * - one ground wire
-     - -0.33 dB
-     - -0.14 dB
+     - -0.29 dB
+     - -0.06 dB
      - 3.38 dB
      - 11.43 dB
-     - 1.52
-     - 11.01 dB
-     - 10.36 dB
-
-The lowest samples lie 0.07 to 0.09 dB above those of the earlier section,
-so with one ground wire every sample now stays inside the S21 row, by
-0.01 dB. That variant also misses the 1 dB peaking row.
+     - 1.50
+     - 10.98 dB
+     - 10.46 dB
 
 Across every variant of these runs, the locked rows that are missed are the
 supply rejection (three VSS wires, VDD two pads from LS_RTN, common ground
-and one ground wire) and the decap peaking (one ground wire). S11, S22, K,
-S21, the gain step and the mismatch samples stay inside their rows. The
-closest are S11 at -10.36 dB with RFIN beside LS_RTN and the least K of 1.52
+and one ground wire), the decap peaking (one ground wire) and, with one
+ground wire, the S21 row on one mismatch sample at ss_hot (10.98 dB). S11,
+S22, K and the gain step stay inside their rows in every variant. The
+closest are S11 at -10.48 dB with RFIN beside LS_RTN and the least K of 1.50
 with one ground wire.
