@@ -3,10 +3,11 @@ IIP3 under the stretch row
 
 The stretch row asks for an IIP3 of at least -10 dBm at tt. The iip3 bench
 applies two tones at 2.13 and 2.15 GHz and takes the worst of the two IM3
-products. Since commit 3779525 it runs three transients at tt, at -40, -35
-and -30 dBm available per tone. The locked figure is taken at -40 dBm, the
-IM3 slope from -40 to -35 dBm is held between 2.9 and 3.1 by an own row,
-and the two-tone figure at -30 dBm is reported as the large-signal IIP3.
+products. It runs at tt at -40 and -35 dBm available per tone, and a second
+deck, iip3_large, at -30 dBm, so that the two run side by side. The locked
+figure is taken at -40 dBm, the IM3 slope from -40 to -35 dBm is held
+between 2.9 and 3.1 by an own row, and the two-tone figure at -30 dBm is
+reported as the large-signal IIP3.
 
 1. Schematic attempts
 ---------------------
@@ -232,8 +233,9 @@ added to I_b1. The headroom at ss_cold is in note 05, where Mbuf1 keeps
 4. What is left
 ---------------
 
-No second attempt was made. The figures above come from 30 mismatch
-samples per corner on signoff's default seeds, and the least S21 sample
-is 0.33 dB above the 12 dB target at ss_hot, which says nothing of other
-seeds. The larger resistor in the supply feed (Rs near 2.9 ohm) was not in
-the design when these figures were taken.
+One attempt on the drawn macro met both targets, so no second was made,
+and the stretch row is met. The least S21 sample at ss_hot lies 0.34 dB
+above the 12 dB that the attempts had to keep, on signoff's default seeds
+alone, which says nothing of other seeds. Splitting the -30 dBm level into
+its own deck (commit 3b02cb3) keeps the longest bench near 9 minutes of CPU
+instead of 12. The figures of the clean-clone CI run are in the README.
