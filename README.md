@@ -39,7 +39,7 @@ The datasheet is doc/datasheet.rst.
 
 The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) of
 each row of the specification. Every figure was made by `signoff run signoff/beilna.toml` in
-`.ci/run` on a clean clone of commit bbe518b, on the extracted macro (Magic, capacitance only) in
+`.ci/run` on a clean clone of commit 0040fdd, on the extracted macro (Magic, capacitance only) in
 its package, with the inductors from their SPICE netlist and, in the transient rows, the routed
 beilna_ctrl on the kit's standard-cell subcircuits. follower_step and the core's area are taken on
 the extracted core alone. The mismatch rows cover 30 samples at each corner, on signoff's default
@@ -47,40 +47,45 @@ seeds 1 to 30.
 
 | row | limit | worst | corner | tt |
 |---|---|---|---|---|
-| S21 at 2.14 GHz, high gain | 11 to 18 dB | 13.08 dB | ss_hot | 14.60 dB |
-| S21 under mismatch, 30 samples | 11 to 18 dB | 12.54 dB (range 12.54 to 15.31 dB) | ss_hot | sigma 0.324 dB |
-| gain step | 9 to 15 dB | 11.81 dB | ss_cold | 12.16 dB |
-| gain step under mismatch, 30 samples | 9 to 15 dB | 11.62 dB (range 11.62 to 12.26 dB) | ss_cold | |
-| NF at 2.14 GHz, high gain | at most 4.5 dB | 3.38 dB | ss_hot | 2.47 dB |
-| worst S11 in band, high and low gain | at most -8 dB | -14.7 dB | ff_cold | -18.5 dB |
-| worst S22 in band, high and low gain | at most -10 dB | -12.4 dB | ff_cold | -15.6 dB |
-| supply rejection at 2.14 GHz | at least 15 dB | 18.2 dB | ss_cold | 18.6 dB |
-| decap peaking | at most 1 dB | 0.07 dB | ff_cold | 0 dB |
-| least K, 0.1 to 10 GHz, both modes | above 1 | 268 | ff_cold | 293 |
-| power | at most 12 mW | | | 6.92 mW |
-| IIP3 (stretch, missed) | at least -10 dBm | | | -10.20 dBm |
-| follower's share of the current (reported) | | | | 21.1 % |
+| S21 at 2.14 GHz, high gain | 11 to 18 dB | 12.92 dB | ss_hot | 14.51 dB |
+| S21 under mismatch, 30 samples | 11 to 18 dB | 12.34 dB (range 12.34 to 15.30 dB) | ss_hot | sigma 0.323 dB |
+| gain step | 9 to 15 dB | 11.73 dB | ss_cold | 12.10 dB |
+| gain step under mismatch, 30 samples | 9 to 15 dB | 11.57 dB (range 11.57 to 12.30 dB) | ss_cold | |
+| NF at 2.14 GHz, high gain | at most 4.5 dB | 3.35 dB | ss_hot | 2.44 dB |
+| worst S11 in band, high and low gain | at most -8 dB | -14.6 dB | ff_cold | -18.5 dB |
+| worst S22 in band, high and low gain | at most -10 dB | -12.9 dB | ff_cold | -16.2 dB |
+| supply rejection at 2.14 GHz | at least 15 dB | 19.3 dB | ss_cold | 19.4 dB |
+| decap peaking | at most 1 dB | 0 dB | every corner | 0 dB |
+| least K, 0.1 to 10 GHz, both modes | above 1 | 295 | ff_cold | 304 |
+| power | at most 12 mW | | | 7.03 mW |
+| IIP3 at -40 dBm per tone (stretch) | at least -10 dBm | | | -8.28 dBm |
+| IM3 slope, -40 to -35 dBm per tone (own row) | 2.9 to 3.1 | | | 3.05 |
+| IIP3 at -30 dBm per tone (own row, reported) | | | | -8.96 dBm |
+| follower's share of the current (reported) | | | | 25.8 % |
 | core area, bounding box (reported) | | | | 8482 um2 |
-| macro area less the inductors, bounding box (reported) | | | | 285,698 um2 |
-| transient gain, -40 dBm tone, with beilna_ctrl | 11 to 18 dB | 13.02 dB | ss_hot | 14.58 dB |
-| transient gain step, with beilna_ctrl | 9 to 15 dB | 11.78 dB | ss_cold | 12.14 dB |
-| start-up settling | at most 1000 ns | 305 ns | ss_cold | 176 ns |
-| idle output, peak to peak | at most 1 mV | 5.9e-8 mV | ss_cold | 4.8e-9 mV |
-| follower step overshoot (extracted core) | at most 25 % | 1.07 % | ff_cold | 0.94 % |
-| model S21 less transistor S21 at 2.14 GHz, both modes (model) | at most 1 dB | 8.4e-5 dB | ss_cold | 3.8e-5 dB |
-| model's own S21, high gain (model) | 11 to 18 dB | 12.81 dB | ss_hot | 14.20 dB |
-| model's own gain step (model) | 9 to 15 dB | 11.89 dB | ss_cold | 12.24 dB |
-| model S21 against the transistors over the band, both modes (model) | at most 1 dB | 0.41 dB | ss_hot | 0.10 dB |
+| macro area less the inductors, bounding box (own row) | at most 180,000 um2 | | | 167,044 um2 |
+| MIM in the macro, drawn GDS (own row) | at most 87,400 um2 | | | 83,524 um2 |
+| Metal5 density over the macro, drawn GDS (own row, reported) | | | | 55.5 % |
+| transient gain, -40 dBm tone, with beilna_ctrl | 11 to 18 dB | 12.86 dB | ss_hot | 14.49 dB |
+| transient gain step, with beilna_ctrl | 9 to 15 dB | 11.70 dB | ss_cold | 12.09 dB |
+| start-up settling | at most 1000 ns | 304 ns | ss_cold | 175 ns |
+| idle output, peak to peak | at most 1 mV | 5.6e-8 mV | ss_cold | 4.5e-9 mV |
+| follower step overshoot (extracted core) | at most 25 % | 0.83 % | ff_cold | 0.71 % |
+| model S21 less transistor S21 at 2.14 GHz, both modes (model) | at most 1 dB | 5.7e-5 dB | tt | 5.7e-5 dB |
+| model's own S21, high gain (model) | 11 to 18 dB | 12.64 dB | ss_hot | 14.11 dB |
+| model's own gain step (model) | 9 to 15 dB | 11.83 dB | ss_cold | 12.20 dB |
+| model S21 against the transistors over the band, both modes (model) | at most 1 dB | 0.44 dB | ss_hot | 0.07 dB |
 | noise-figure arithmetic on a 6 dB pad (own row) | at most 0.02 dB | 1.4e-6 dB | ss_hot | |
 
-In that run every S21 sample lies at least 1.54 dB inside the row (the least margin is at
-ss_hot), which says nothing of seeds that the run did not use. IIP3 is a stretch row that gates nothing, and it fell 0.2 dB
-short at tt once the whole macro was extracted.
+In that run every S21 sample lies at least 1.34 dB inside the row (the least margin is at
+ss_hot), which says nothing of seeds that the run did not use. IIP3 is a stretch row that gates
+nothing. It is taken at -40 dBm per tone, where the IM3 slope is 3.05, and the figure at -30 dBm
+per tone is the large-signal figure that two strong blockers see (doc/notes/07-iip3-stretch.rst).
 
 The drawn core passes `signoff run signoff/beilna_core.toml`, and the drawn macro passes
 `signoff run signoff/beilna_macro.toml` (SIGNOFF PASS in the same run): no error in the kit's
 KLayout DRC deck, an LVS match, the locked core_step row on the extracted core, and the locked
-macro_supply_rejection row on the extracted macro (18.2 dB at ss_cold, 18.6 dB at tt). Own rows
+macro_supply_rejection row on the extracted macro (19.3 dB at ss_cold, 19.4 dB at tt). Own rows
 of signoff/beilna.toml run once on each GDS and are listed below.
 
 | row | limit | core | macro |
@@ -105,8 +110,8 @@ once, from the same configuration, and are listed below.
 | worst hold slack, slow and fast, 5 % derate (routed) | at least 0 ns | 0.106 ns (fast) |
 
 In that run the three configurations end in SIGNOFF PASS, with the four planted faults caught,
-and signoff/pending lists the differential variant, which is not built yet, and the IIP3
-stretch row, which is unmet (doc/notes/07-iip3-stretch.rst). `make plots`
+and signoff/pending lists the power-down mode, the model's own rows over frequency and supply,
+and the differential variant, none of which is built yet. `make plots`
 draws the S-parameters at tt on the extracted macro in doc/plots/sparam_tt.png, the drawn core in
 doc/plots/core_layout.png and the macro with its inductor keep-outs in doc/plots/macro_layout.png.
 
@@ -121,8 +126,10 @@ make signoff
 make test
 ```
 
-`.ci/run` installs what it uses, then calls `make test` and `make signoff`. It took 744 s of wall
-time on this machine (8 cores), with the Debian packages already in place. While designing,
+`.ci/run` installs what it uses, then calls `make test` and `make signoff`. On a clean clone of
+commit 0040fdd it took 801 s of wall time on this machine (8 cores), with the Debian packages
+already in place and one outside ngspice run beside it; the longest bench is iip3 at tt, about
+9 minutes. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
 `make gds` rebuilds build/gds/beilna_core.gds and build/gds/beilna_macro.gds. `make model` compiles model/beilna.va with
 OpenVAF, `make ctrl` reruns the stock flow and rewrites netlists/beilna_ctrl.spice (the
@@ -132,8 +139,10 @@ logic_flow bench fails while the committed netlist differs from the routed one),
 design/beilna_design.toml, which adds the crossings of the ranges to the sign-off corners:
 `make margins` prints every stack's headroom at ss_cold on the schematic, and `make crossings`
 runs each block's shortest benches at the five crossings (doc/notes/09-crossings.rst).
-`make sensitivity` runs the supply, sparam and step benches in the package's ground variants of
-design/package/ (doc/notes/15-package-ground.rst).
+`make sensitivity` runs the supply, sparam and step benches in the package variants of
+design/package/ (ground, wire length, coupling in two pad orders, VSS count), and `make
+pad-count` the VSS count alone (doc/notes/15-package-ground.rst). `make supply-sweep` runs the
+supply network's sweep (doc/notes/25-supply-for-the-package.rst).
 
 The project needs the sign-off command `signoff`, with ngspice 45, OpenVAF, Icarus Verilog,
 Yosys, OpenROAD and the stock OpenROAD flow scripts under $FLOW_HOME, and the IHP SG13G2 kit under
