@@ -6,10 +6,13 @@ beilna, 2.11 to 2.17 GHz receive LNA on IHP SG13G2
 ==============
 
 beilna is a single-ended low-noise amplifier hard macro for the 2.11 to
-2.17 GHz receive band of a cellular transceiver. It gives 13.1 to 14.7 dB of
+2.17 GHz receive band of a cellular transceiver. It gives 12.9 to 14.7 dB of
 gain into 50 ohm with a noise figure of 3.4 dB at worst, and a gain step near
-12 dB that leaves the input match in place. The supply is 1.14 to 1.26 V and
-the analog part draws 6.9 mW at the typical corner.
+12 dB that leaves the input match in place. Its IIP3 is -8.3 dBm at the
+typical corner. The supply is 1.14 to 1.26 V and the analog part draws
+7.0 mW at the typical corner. The drawn macro takes 167,044 um2 without its
+three inductors, and 83,524 um2 of MIM, under half of the kit's recommended
+total for a whole chip.
 
 The input stage is a power-constrained simultaneous noise and input match
 (PCSNIM) cascode, inductively degenerated, with a capacitor across the input
@@ -237,8 +240,13 @@ The macro and core in each of them are the extracted ones.
 
 .. include:: results.rst
 
-IIP3 is a stretch row and gates nothing. Power is taken on VDD alone
-(section 9).
+IIP3 is a stretch row and gates nothing. It is taken at -40 dBm available
+per tone, where the IM3 slope to -35 dBm is 3.05 (row iip3_slope, held
+between 2.9 and 3.1). At -30 dBm per tone, the level of two strong blockers,
+the two-tone figure is -8.96 dBm (row iip3_large). Fifth-order terms add to
+the third-order products above about -35 dBm per tone, so the figure falls
+with level from there (doc/notes/07-iip3-stretch.rst). Power is taken on VDD
+alone (section 9).
 
 5. Gain control
 ===============
@@ -304,7 +312,7 @@ The gain step and the high-gain S21 are run under 30 fixed-seed mismatch
 samples (signoff's default seeds 1 to 30) at each sign-off corner on the
 extracted macro (rows gain_step_mismatch and s21_mismatch in section 4). In
 the run of section 4 every sample lies in both rows, and every S21 sample
-lies at least 1.54 dB inside its row, the least margin being at ss_hot. The
+lies at least 1.34 dB inside its row, the least margin being at ss_hot. The
 spread of S21 at each corner in that run is listed below.
 
 .. list-table::
@@ -315,21 +323,21 @@ spread of S21 at each corner in that run is listed below.
      - greatest
      - sigma
    * - tt
-     - 14.03 dB
-     - 15.18 dB
-     - 0.324 dB
+     - 13.94 dB
+     - 15.11 dB
+     - 0.323 dB
    * - ss_cold
-     - 13.93 dB
-     - 15.17 dB
-     - 0.342 dB
+     - 13.65 dB
+     - 14.88 dB
+     - 0.340 dB
    * - ss_hot
-     - 12.54 dB
-     - 13.63 dB
-     - 0.298 dB
+     - 12.34 dB
+     - 13.45 dB
+     - 0.299 dB
    * - ff_cold
-     - 14.17 dB
-     - 15.31 dB
-     - 0.326 dB
+     - 14.15 dB
+     - 15.30 dB
+     - 0.322 dB
 
 These figures hold for those seeds alone. The split of the variance by
 instance, and the changes it led to, are in doc/notes/08-mismatch-split.rst,
@@ -402,9 +410,10 @@ simulated in the same fixture. Its S21 at 2.14 GHz matches the transistors'
 within 1e-4 dB by construction, so the bench also holds its S21 across the
 band to the transistors' (rows model_band and model_band_lg, note 13).
 
-The parameters fitted at tt are listed below (``make model-sweeps``, which
-runs the model bench at tt on the extracted macro in its package). The
-output's series capacitance is fitted as 1 F, which stands for none.
+The parameters fitted at tt are listed below, from the model bench of the
+run of section 4 (``.ci/run`` on a clean clone of commit 0040fdd, fitted on
+the extracted macro in its package). The output's series capacitance is
+fitted as 1 F, which stands for none.
 
 .. list-table::
    :header-rows: 1
@@ -413,26 +422,26 @@ output's series capacitance is fitted as 1 F, which stands for none.
      - high gain
      - low gain
    * - input, R and series element
-     - 45.6 ohm, 4.15 pF
-     - 50.1 ohm, 3.36 pF
+     - 46.0 ohm, 4.09 pF
+     - 50.9 ohm, 3.32 pF
    * - a
-     - 8.87
-     - 2.05
+     - 8.80
+     - 2.04
    * - v_lim
-     - 49.2 mV
-     - 191 mV
+     - 54.9 mV
+     - 200 mV
    * - output, R and series element
-     - 37.1 ohm, 0.170 nH
-     - 37.2 ohm, 0.133 nH
+     - 37.8 ohm, 0.175 nH
+     - 38.0 ohm, 0.137 nH
    * - k_s
-     - 0.679
-     - 0.156
+     - 0.719
+     - 0.154
    * - compression of the transistors at -20 dBm
-     - 0.84 dB
-     - 0.07 dB
+     - 0.69 dB
+     - 0.06 dB
 
 k_s is referred to the supply across the decap on the die. In the package
-it grew from 0.009 to 0.68 in high gain, because the output now also carries
+it grew from 0.009 to about 0.7 in high gain, because the output now also carries
 the die's ground bounce, for which the model has no other path.
 
 The two sweeps below ran on the model alone with the tt card fitted before
@@ -462,8 +471,10 @@ package the transistors give 18.6 dB at tt.
 9. Power
 ========
 
-The analog supply draws 5.77 mA at tt (6.92 mW from 1.2 V, the startup
-bench on the extracted macro), of which the class-AB follower takes 21.1 %.
+The analog supply draws 5.86 mA at tt (7.03 mW from 1.2 V, the startup
+bench on the extracted macro in the run of section 4), of which the class-AB
+follower takes 25.8 %. Rs and Rf drop 38 mV together at ss_cold (``make
+margins`` on the schematic), and are sized to drop under 50 mV at 7.5 mA.
 The power row is held at tt alone. beilna_ctrl's VDDD current was not
 simulated.
 
@@ -542,11 +553,11 @@ The S-parameters at tt on the extracted macro are shown below (``make plots``).
 
 ``signoff run`` on signoff/beilna.toml, signoff/beilna_core.toml and
 signoff/beilna_macro.toml runs in CI. In the run of section 4 (``.ci/run``
-on a clean clone of commit bbe518b, 744 s) all three ended in SIGNOFF PASS: 40 of 40 rows of
+on a clean clone of commit 0040fdd, 801 s) all three ended in SIGNOFF PASS: 43 of 43 items of
 beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC, LVS,
 extraction and macro_supply_rejection of beilna_macro. signoff/pending lists
-the differential variant, which is not built yet, and the unmet IIP3
-stretch row. Four faults are
+the power-down mode, the model's own rows over frequency and supply, and
+the differential variant, none of which is built yet. Four faults are
 planted in copies of the project, and each was caught, as listed below.
 
 .. list-table::
