@@ -463,7 +463,7 @@ In the supply-ripple sweep a tone of 1 to 100 mV at 2.14 GHz is applied at
 the supply source with RFIN quiet. The output rises in proportion, 45.6 dB
 below the tone in high gain and 44.5 dB in low gain, which matched the
 transistors' supply rejection at tt with an ideal ground (44.5 dB). In the
-package the transistors give 18.6 dB at tt.
+package the transistors give 19.4 dB at tt (the run of section 4).
 
 .. image:: plots/model_supply.png
    :width: 480
