@@ -103,3 +103,46 @@ Sweep
   0.87 dB at ff_cold with 12 plates, and seven plates peak by 1.11 dB even
   with 2.9 ohm. Rf of 4 ohm instead of 5 ohm costs under 0.3 dB and keeps the
   drop at 7.5 mA under 50 mV.
+
+On the drawn macro
+  layout/supply.py draws the twelve plates in two rows of six
+  (doc/notes/24-lean-supply-layout.rst). The clean-clone CI run of commit
+  0040fdd, on the extracted macro in its package, gives the figures below.
+  The drop comes from ``make margins`` on the schematic at commit e74986c,
+  and the drop at 7.5 mA is worked from the two resistances, not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - supply rejection, worse gain mode
+     - 19.39 dB
+     - 19.31 dB
+     - 20.17 dB
+     - 19.73 dB
+   * - bounce_db, high gain
+     - 16.29 dB
+     - 16.32 dB
+     - 16.31 dB
+     - 16.26 dB
+   * - rf_supply_db, high gain
+     - 26.83 dB
+     - 28.01 dB
+     - 27.94 dB
+     - 25.62 dB
+   * - decap peaking
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+
+  The rejection is 1.1 dB better at ss_cold than with the 28 plates before
+  (18.2 dB), and the vdd_rf term stays 9 to 12 dB below the bounce term, so
+  the two do not come close to cancelling the margin. Rs and Rf drop
+  38.3 mV together at ss_cold, and would drop 2.9 x 7.5 + 4 x 6.9 = 49.4 mV
+  at 7.5 mA. The macro holds 83,524 um2 of MIM (row macro_mim_area) in a box
+  of 167,044 um2 (row macro_area).
