@@ -141,8 +141,8 @@ On the drawn macro
      - 0 dB
 
   The rejection is 1.1 dB better at ss_cold than with the 28 plates before
-  (18.2 dB), and the vdd_rf term stays 9 to 12 dB below the bounce term, so
-  the two do not come close to cancelling the margin. Rs and Rf drop
+  (18.2 dB). The vdd_rf term stays 9 to 12 dB below the bounce term, so the
+  bounce still sets the rejection with the smaller C_f. Rs and Rf drop
   38.3 mV together at ss_cold, and would drop 2.9 x 7.5 + 4 x 6.9 = 49.4 mV
   at 7.5 mA. The macro holds 83,524 um2 of MIM (row macro_mim_area) in a box
   of 167,044 um2 (row macro_area).
