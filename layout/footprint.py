@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------
 # footprint.py  MIM total and Metal5 density of a GDS cell
 # ---------------------------------------------------------------------------
-import argparse
 import sys
 
-from rules import RuleError, load, region
+from rules import RuleError, command, load, region
 
 MIM = (36, 0)
 METAL5 = (67, 0)
@@ -35,26 +34,9 @@ def measure(path, cell_name):
             ("metal5_density_pct", 100.0 * metal5.area() / box.area())]
 
 
-def parse(argv):
-    parser = argparse.ArgumentParser(prog="python3 layout/footprint.py",
-                                     description="Print the MIM total and the Metal5 density "
-                                                 "over the bounding box of a GDS cell.")
-    parser.add_argument("gds", help="GDS file, e.g. build/gds/beilna_macro.gds")
-    parser.add_argument("--cell", required=True, help="cell to measure, e.g. beilna_macro")
-    return parser.parse_args(argv)
-
-
 def main(argv=None):
-    arguments = parse(argv)
-    try:
-        rows = measure(arguments.gds, arguments.cell)
-    except Exception as error:
-        message = " ".join(str(error).split())
-        print(f"footprint: error: {message}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.3f}")
-    return 0
+    return command("footprint", "Print the MIM total and the Metal5 density over the "
+                                "bounding box of a GDS cell.", measure, argv)
 
 
 if __name__ == "__main__":

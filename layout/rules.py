@@ -175,26 +175,26 @@ def measure(path, cell_name):
             ("wide_space_violations", sum(counts.values()))]
 
 
-def parse(argv):
-    parser = argparse.ArgumentParser(prog="python3 layout/rules.py",
-                                     description="Print the LU.b distance and the wide-line "
-                                                 "spacing violations of a GDS cell.")
+def command(name, description, measure, argv=None):
+    """Print measure(gds, cell)'s rows for one GDS cell, or one error line."""
+    parser = argparse.ArgumentParser(prog=f"python3 layout/{name}.py", description=description)
     parser.add_argument("gds", help="GDS file, e.g. build/gds/beilna_core.gds")
     parser.add_argument("--cell", required=True, help="cell to measure, e.g. beilna_core")
-    return parser.parse_args(argv)
-
-
-def main(argv=None):
-    arguments = parse(argv)
+    arguments = parser.parse_args(argv)
     try:
         rows = measure(arguments.gds, arguments.cell)
     except Exception as error:
         message = " ".join(str(error).split())
-        print(f"rules: error: {message}", file=sys.stderr)
+        print(f"{name}: error: {message}", file=sys.stderr)
         return 1
-    for name, value in rows:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    for figure, value in rows:
+        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.3f}")
     return 0
+
+
+def main(argv=None):
+    return command("rules", "Print the LU.b distance and the wide-line spacing violations "
+                            "of a GDS cell.", measure, argv)
 
 
 if __name__ == "__main__":
