@@ -17,7 +17,7 @@ XM5    pgate pgate vdd_chip vdd_chip sg13_lv_pmos w=450u l=0.5u ng=90 ad=85.5p a
 * I_b1 source, 70 of M5's 90 fingers for near 150 uA, so I_b2 = 8 I_b1 near 1.2 mA
 * junctions for the four drawn pieces of 18, 17, 17 and 18 fingers
 XM6    ib1   pgate vdd_chip vdd_chip sg13_lv_pmos w=350u l=0.5u ng=70 ad=68p as=71p pd=387.2u ps=408.4u
-* cascode-reference bias source, a quarter of I_b1
+* cascode-reference bias source, a fifth of I_b1
 XM7    vcasc pgate vdd_chip vdd_chip sg13_lv_pmos w=70u l=0.5u ng=14 ad=14.8p as=14.8p pd=85.92u ps=85.92u
 
 * cascode-reference bias

@@ -17,7 +17,7 @@ XRb2   vcasc  g2    vss  rhigh w=0.5u l=3.7u
 XMbuf2 node_a g2    out  vss  sg13_lv_nmos w=100u l=0.13u ng=16 ad=19p as=20.875p pd=106.08u ps=119.18u
 * mirrors Mref1 by 8 at equal length and finger, so I_b2 = 8 I_b1 (1.2 mA at 150 uA)
 XMbuf1 out    node_b vss vss  sg13_lv_nmos w=100u l=0.13u ng=16 ad=19p as=20.875p pd=106.08u ps=119.18u
-* 110 ohm sets the loop gain gm1 R_L, and drops about 0.15 V at I_b2
+* 110 ohm sets the loop gain gm1 R_L, and drops about 0.13 V at I_b2
 XRL    vdd_rf node_a vss  rppd w=4u l=1.42u
 
 * quasi-floating gate
