@@ -351,9 +351,9 @@ Each block's shortest benches were run once at five crossings of the ranges,
 outside CI, with ``make crossings``: ff at 85 C and 1.14 V with wcs passives,
 ss at -20 C and 1.14 V with bcs passives, ff at -20 C and 1.26 V with wcs
 passives, sf at 85 C and 1.14 V, and fs at -20 C and 1.26 V. In the last run,
-on the extracted macro in its package, every row held, the transient bench
-with beilna_ctrl and the model bench included. The least margins are listed
-below, and every figure is in doc/notes/09-crossings.rst.
+on the extracted macro of commit e74986c in its package, every row held, the
+transient bench with beilna_ctrl and the model bench included. The least
+margins are listed below, and every figure is in doc/notes/09-crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -364,35 +364,35 @@ below, and every figure is in doc/notes/09-crossings.rst.
      - crossing
    * - S21, high gain, 30 samples
      - 11 to 18 dB
-     - 13.02 dB
-     - sf_hot
+     - 12.95 dB
+     - ff_hot_low
    * - gain step, 30 samples
      - 9 to 15 dB
-     - 11.49 dB
+     - 11.48 dB
      - ss_cold_bcs
    * - NF, high gain
      - at most 4.5 dB
-     - 3.14 dB
+     - 3.12 dB
      - ff_hot_low
    * - worst S11, both modes
      - at most -8 dB
-     - -15.1 dB
+     - -15.0 dB
      - ss_cold_bcs
    * - worst S22, both modes
      - at most -10 dB
-     - -13.8 dB
+     - -14.7 dB
      - fs_cold
    * - supply rejection
      - at least 15 dB
-     - 17.5 dB
+     - 18.6 dB
      - ff_cold_wcs
    * - transient gain step, with beilna_ctrl
      - 9 to 15 dB
-     - 11.66 dB
+     - 11.63 dB
      - ss_cold_bcs
    * - model band error, high gain
      - at most 1 dB
-     - 0.42 dB
+     - 0.45 dB
      - ff_hot_low
 
 8. Behavioural model

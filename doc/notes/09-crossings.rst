@@ -589,3 +589,138 @@ to its row, 2.5 dB inside it.
      - 0.08 dB
      - 0.08 dB
 
+7. On the lean macro
+--------------------
+
+After the supply network was resized, M7's headroom restored and the
+follower's current raised for IIP3, ``make crossings`` was run once more, one
+crossing after another, on the extracted macro of commit e74986c in its
+package (follower_step on the extracted core), in about 40 minutes. Every row
+held at every crossing, and the table below lists the figures. The mismatch
+rows cover signoff's default seeds 1 to 30. The lowest supply rejection,
+18.6 dB at ff_cold_wcs, is the figure closest to its row, 3.6 dB inside it,
+and the least S21 sample, 12.95 dB at ff_hot_low, lies 1.95 dB inside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+     - sf_hot
+     - fs_cold
+   * - S21, high gain
+     - 11 to 18 dB
+     - 13.48 dB
+     - 13.84 dB
+     - 15.11 dB
+     - 13.51 dB
+     - 15.27 dB
+   * - gain step
+     - 9 to 15 dB
+     - 12.07 dB
+     - 11.64 dB
+     - 12.08 dB
+     - 11.99 dB
+     - 12.11 dB
+   * - gain step, 30 samples
+     - 9 to 15 dB
+     - 11.94 to 12.25 dB
+     - 11.48 to 11.85 dB
+     - 11.92 to 12.28 dB
+     - 11.85 to 12.17 dB
+     - 11.95 to 12.32 dB
+   * - S21 high gain, 30 samples
+     - 11 to 18 dB
+     - 12.95 to 14.02 dB
+     - 13.24 to 14.42 dB
+     - 14.53 to 15.72 dB
+     - 12.97 to 14.04 dB
+     - 14.69 to 15.90 dB
+   * - NF, high gain
+     - at most 4.5 dB
+     - 3.12 dB
+     - 2.07 dB
+     - 2.10 dB
+     - 3.07 dB
+     - 1.99 dB
+   * - worst S11, high and low gain
+     - at most -8 dB
+     - -18.1 dB
+     - -15.0 dB
+     - -22.8 dB
+     - -16.9 dB
+     - -18.3 dB
+   * - worst S22, high and low gain
+     - at most -10 dB
+     - -19.2 dB
+     - -14.9 dB
+     - -15.6 dB
+     - -18.3 dB
+     - -14.7 dB
+   * - least K, both modes
+     - above 1
+     - 230
+     - 320
+     - 299
+     - 292
+     - 315
+   * - supply rejection
+     - at least 15 dB
+     - 19.5 dB
+     - 20.5 dB
+     - 18.6 dB
+     - 20.0 dB
+     - 18.9 dB
+   * - decap peaking
+     - at most 1 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+   * - start-up settling
+     - at most 1000 ns
+     - 209 ns
+     - 127 ns
+     - 289 ns
+     - 146 ns
+     - 201 ns
+   * - follower step overshoot
+     - at most 25 %
+     - 0.80 %
+     - 0.70 %
+     - 0.60 %
+     - 0.83 %
+     - 0.62 %
+   * - transient gain, with beilna_ctrl
+     - 11 to 18 dB
+     - 13.42 dB
+     - 13.85 dB
+     - 15.05 dB
+     - 13.48 dB
+     - 15.25 dB
+   * - transient gain step, with beilna_ctrl
+     - 9 to 15 dB
+     - 12.05 dB
+     - 11.63 dB
+     - 12.05 dB
+     - 11.98 dB
+     - 12.10 dB
+   * - model band error, high gain
+     - at most 1 dB
+     - 0.45 dB
+     - 0.34 dB
+     - 0.44 dB
+     - 0.07 dB
+     - 0.07 dB
+   * - model band error, low gain
+     - at most 1 dB
+     - 0.34 dB
+     - 0.29 dB
+     - 0.35 dB
+     - 0.05 dB
+     - 0.05 dB
+
