@@ -18,7 +18,7 @@ Rwire    wire     die      0.5
 Xwire_vdd    vsupply  VDD      bond_wire
 
 * Six ground wires, because the decap's return current moves the die's VSS
-* against the board-referenced input loop. Five leave 17.5 dB of supply
+* against the board-referenced input loop. Five leave 17.8 dB of supply
 * rejection at ss_cold, under the 18 dB that the macro is budgeted for.
 Xwire_vss1   0        VSS      bond_wire
 Xwire_vss2   0        VSS      bond_wire

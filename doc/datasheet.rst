@@ -143,14 +143,14 @@ their order along the pad ring.
 The input match holds the RFIN wire inside Lg and the LS_RTN wire inside Ls,
 so coupling between the two detunes it, and a VSS pad is placed between
 them. With a coupling of 0.3 between neighbouring wires, RFIN beside LS_RTN
-takes S11 from -14.97 to -10.36 dB at ss_hot. VDD sits between two VSS
+takes S11 from -15.20 to -10.48 dB at ss_hot. VDD sits between two VSS
 pads, whose opposite currents lower the supply loop's inductance, and the
 static pins keep the input pads away from the ground wires that carry most
 of the decap's return current.
 
 The die's VSS has six wires, the fewest that keep the supply rejection at
-18 dB or more at every corner: five leave 17.49 dB at ss_cold (``make
-pad-count``, extracted macro). A VDD wire 20 percent shorter with VSS
+18 dB or more at every corner: five leave 17.76 dB at ss_cold (``make
+sensitivity`` at commit e74986c, extracted macro). A VDD wire 20 percent shorter with VSS
 wires 20 percent longer costs about 3 dB of supply rejection, and a common
 0.25 nH ground or a single ground wire loses the supply row
 (doc/notes/15-package-ground.rst).
