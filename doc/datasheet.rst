@@ -557,7 +557,8 @@ on a clean clone of commit 0040fdd, 801 s) all three ended in SIGNOFF PASS: 43 o
 beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC, LVS,
 extraction and macro_supply_rejection of beilna_macro. signoff/pending lists
 the power-down mode, the model's own rows over frequency and supply, and
-the differential variant, none of which is built yet. Four faults are
+the differential variant, none of which is built yet. A later clean clone
+of commit f956123 passed in 700 s with the same values. Four faults are
 planted in copies of the project, and each was caught, as listed below.
 
 .. list-table::

@@ -127,9 +127,9 @@ make test
 ```
 
 `.ci/run` installs what it uses, then calls `make test` and `make signoff`. On a clean clone of
-commit 0040fdd it took 801 s of wall time on this machine (8 cores), with the Debian packages
-already in place and one outside ngspice run beside it; the longest bench is iip3 at tt, about
-9 minutes. While designing,
+commit f956123 it took 700 s of wall time on this machine (8 cores), with the Debian packages
+already in place, and gave the same values as the run of commit 0040fdd above. The longest bench
+is iip3 at tt, about 9 minutes. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
 `make gds` rebuilds build/gds/beilna_core.gds and build/gds/beilna_macro.gds. `make model` compiles model/beilna.va with
 OpenVAF, `make ctrl` reruns the stock flow and rewrites netlists/beilna_ctrl.spice (the
