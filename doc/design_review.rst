@@ -214,7 +214,8 @@ tone levels.
        RFIN first, which is the top plate.
      - medium
      - Each MIM of netlists/beilna_macro.spice names its top-plate net first
-       (lg_in for Cin, out for Cout, drain for Cd), as drawn.
+       (lg_in for Cin, out_rs behind the output resistor for Cout, drain for
+       Cd), as drawn.
      - LVS of signoff/beilna_macro.toml and signoff/beilna.toml
    * - 24
      - M3 was a lone finger without dummies, the PMOS row had a dummy on one

@@ -282,7 +282,7 @@ def core_west(macro, plan):
 # ===========================================================================
 
 def core_east(macro, plan):
-    """out to Cout's top plate, RFOUT and node_a at the east edge."""
+    """out through Rout to Cout's top plate, RFOUT and node_a at the east edge."""
     right = plan.core[2]
     east = plan.width
     half = RF_LINE / 2

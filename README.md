@@ -252,7 +252,7 @@ node b) on Metal5. The matching that the circuit relies on is listed below.
 | M6 : M5 : M7 | 70 : 90 : 14 fingers | two rows in one NWell, 18 M6, 45 M5, 17 M6, 7 M7 above and 17, 45, 18, 7 below, so that M6 and M5 share one centroid, dummy poly at both ends and in every gap |
 
 Every MIM has its top plate on the higher-impedance node (the gate for Cex, g2 for Cc1, node b
-for Cbat, lg_in for Cin, out for Cout, drain for Cd). Vias cover only the half of each finger
+for Cbat, lg_in for Cin, out_rs (behind Rout) for Cout, drain for Cd). Vias cover only the half of each finger
 nearer its bus, which keeps the facing source and drain strips short on Metal2
 (doc/notes/10-extracted-tank.rst). The own rule measures, the kit's LVS deck and the kit's
 antenna rules run from signoff/beilna.toml on the core and on the macro, because a configuration
