@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PORTS = ("CLK", "RST_N", "GAIN_HI", "GAIN_Q")
+PORTS = ("CLK", "RST_N", "GAIN_HI", "EN", "GAIN_Q", "EN_Q")
 SUPPLIES = {"VDD": "VDDD", "VSS": "VSSD"}
 SCRIPT = "flow/verilog_to_spice.py"
 

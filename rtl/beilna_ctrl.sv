@@ -1,16 +1,19 @@
 // ---------------------------------------------------------------------------
-// beilna_ctrl.sv  Gain pin synchroniser and register
+// beilna_ctrl.sv  Gain and enable pin synchronisers and register
 // ---------------------------------------------------------------------------
 
 module beilna_ctrl (
   input  logic CLK,
   input  logic RST_N,
   input  logic GAIN_HI,
-  output logic GAIN_Q
+  input  logic EN,
+  output logic GAIN_Q,
+  output logic EN_Q
 );
 
   logic [1:0] reset_sync;
   logic [1:0] gain_sync;
+  logic [1:0] enable_sync;
   logic       reset_n_sync;
 
   // reset synchroniser, asserted asynchronously and released on CLK
@@ -21,14 +24,18 @@ module beilna_ctrl (
 
   assign reset_n_sync = reset_sync[1];
 
-  // gain synchroniser and output register, reset to low gain
+  // pin synchronisers and output register, reset to off and low gain
   always_ff @(posedge CLK or negedge reset_n_sync) begin
     if (!reset_n_sync) begin
-      gain_sync <= 2'b00;
-      GAIN_Q    <= 1'b0;
+      gain_sync   <= 2'b00;
+      enable_sync <= 2'b00;
+      GAIN_Q      <= 1'b0;
+      EN_Q        <= 1'b0;
     end else begin
-      gain_sync <= {gain_sync[0], GAIN_HI};
-      GAIN_Q    <= gain_sync[1];
+      gain_sync   <= {gain_sync[0], GAIN_HI};
+      enable_sync <= {enable_sync[0], EN};
+      GAIN_Q      <= gain_sync[1];
+      EN_Q        <= enable_sync[1];
     end
   end
 

@@ -62,4 +62,5 @@ def test_missing_tool(tmp_path):
 
 
 def test_benches_report_their_figures():
-    assert [figure for _, _, figure in logic_sim.BENCHES] == ["failures", "unknown_outputs"]
+    figures = [figure for _, _, names in logic_sim.BENCHES for figure in names]
+    assert figures == ["failures", "unknown_outputs", "outputs_not_low_in_reset"]

@@ -12,6 +12,7 @@ module beilna_ctrl_tb;
   localparam int  SEED        = 7411;
   localparam int  ASSERT_ODDS = 64;
   localparam int  GAIN_ODDS   = 4;
+  localparam int  ENABLE_ODDS = 4;
   localparam int  HOLD_CYCLES = 4;
   localparam int  SHOWN       = 10;
 
@@ -22,14 +23,17 @@ module beilna_ctrl_tb;
   logic CLK = 1'b0;
   logic RST_N;
   logic GAIN_HI = 1'b0;
+  logic EN = 1'b0;
   logic GAIN_Q;
+  logic EN_Q;
 
   int seed = SEED;
   int checks = 0;
   int failures = 0;
   int resets = 0;
 
-  beilna_ctrl dut (.CLK(CLK), .RST_N(RST_N), .GAIN_HI(GAIN_HI), .GAIN_Q(GAIN_Q));
+  beilna_ctrl dut (.CLK(CLK), .RST_N(RST_N), .GAIN_HI(GAIN_HI), .EN(EN),
+                   .GAIN_Q(GAIN_Q), .EN_Q(EN_Q));
 
   always #(PERIOD_NS / 2) CLK = ~CLK;
 
@@ -38,23 +42,27 @@ module beilna_ctrl_tb;
   // =========================================================================
 
   // release_edges counts the rising edges with RST_N high since the last
-  // assertion. The gain stages sample only once it has reached two.
+  // assertion. The pin stages sample only once it has reached two.
   int       release_edges = 0;
-  bit [2:0] stages = 3'b000;
+  bit [2:0] gain_stages   = 3'b000;
+  bit [2:0] enable_stages = 3'b000;
 
   always @(negedge RST_N) begin
     release_edges = 0;
-    stages        = 3'b000;
+    gain_stages   = 3'b000;
+    enable_stages = 3'b000;
   end
 
   always @(posedge CLK) begin
     if (RST_N !== 1'b1) begin
       release_edges = 0;
-      stages        = 3'b000;
+      gain_stages   = 3'b000;
+      enable_stages = 3'b000;
     end else if (release_edges < 2) begin
       release_edges++;
     end else begin
-      stages = {stages[1:0], GAIN_HI};
+      gain_stages   = {gain_stages[1:0], GAIN_HI};
+      enable_stages = {enable_stages[1:0], EN};
     end
   end
 
@@ -62,14 +70,20 @@ module beilna_ctrl_tb;
   // Checks
   // =========================================================================
 
-  task automatic check(input string moment);
+  task automatic compare(input string moment, input string name, input logic dut_value,
+                         input bit model_value);
     checks++;
-    if (GAIN_Q !== stages[2]) begin
+    if (dut_value !== model_value) begin
       failures++;
       if (failures <= SHOWN)
-        $display("mismatch at %0.3f ns (%s): GAIN_Q = %b, model = %b",
-                 $realtime, moment, GAIN_Q, stages[2]);
+        $display("mismatch at %0.3f ns (%s): %s = %b, model = %b",
+                 $realtime, moment, name, dut_value, model_value);
     end
+  endtask
+
+  task automatic check(input string moment);
+    compare(moment, "GAIN_Q", GAIN_Q, gain_stages[2]);
+    compare(moment, "EN_Q", EN_Q, enable_stages[2]);
   endtask
 
   // after each rising edge and just before the next one
@@ -82,7 +96,7 @@ module beilna_ctrl_tb;
     end
   end
 
-  // an assertion must clear GAIN_Q before the next edge
+  // an assertion must clear both outputs before the next edge
   always @(negedge RST_N) begin
     #(SETTLE_NS) check("reset asserted");
   end
@@ -110,10 +124,28 @@ module beilna_ctrl_tb;
   int      hold_left;
   bit      in_reset;
   int      gain_phase;
+  int      enable_phase;
   int      reset_phase;
   bit      gain_event;
+  bit      enable_event;
   bit      reset_event;
   realtime start;
+
+  // pin changes due before limit, in order of phase
+  task automatic change_pins(input int limit);
+    repeat (2) begin
+      if (gain_event && gain_phase < limit
+          && !(enable_event && enable_phase < gain_phase)) begin
+        wait_phase(start, gain_phase);
+        GAIN_HI    = ~GAIN_HI;
+        gain_event = 1'b0;
+      end else if (enable_event && enable_phase < limit) begin
+        wait_phase(start, enable_phase);
+        EN           = ~EN;
+        enable_event = 1'b0;
+      end
+    end
+  endtask
 
   initial begin
     // power-up reset, released after a few edges
@@ -125,9 +157,11 @@ module beilna_ctrl_tb;
       @(posedge CLK);
       start = $realtime;
 
-      gain_event  = pick(GAIN_ODDS) == 0;
-      gain_phase  = between(GUARD_PS, LAST_PS);
-      reset_event = 1'b0;
+      gain_event   = pick(GAIN_ODDS) == 0;
+      gain_phase   = between(GUARD_PS, LAST_PS);
+      enable_event = pick(ENABLE_ODDS) == 0;
+      enable_phase = between(GUARD_PS, LAST_PS);
+      reset_event  = 1'b0;
 
       if (in_reset) begin
         if (hold_left == 0) reset_event = 1'b1;
@@ -142,11 +176,7 @@ module beilna_ctrl_tb;
       if (reset_event && !in_reset && hold_left == 0)
         reset_phase = between(GUARD_PS, MIDDLE_PS);
 
-      if (gain_event && (!reset_event || gain_phase < reset_phase)) begin
-        wait_phase(start, gain_phase);
-        GAIN_HI = ~GAIN_HI;
-        gain_event = 1'b0;
-      end
+      change_pins(reset_event ? reset_phase : LAST_PS + 1);
 
       if (reset_event) begin
         wait_phase(start, reset_phase);
@@ -161,10 +191,7 @@ module beilna_ctrl_tb;
         end
       end
 
-      if (gain_event) begin
-        wait_phase(start, gain_phase);
-        GAIN_HI = ~GAIN_HI;
-      end
+      change_pins(LAST_PS + 1);
     end
 
     #(PERIOD_NS);

@@ -14,10 +14,10 @@ RTL = ROOT / "rtl" / "beilna_ctrl.sv"
 BENCH_DIR = ROOT / "benches" / "logic"
 TOOLS = ("iverilog", "vvp")
 
-# name, top module, figure it reports
+# name, top module, figures it reports
 BENCHES = (
-    ("bench", "beilna_ctrl_tb", "failures"),
-    ("reset", "beilna_ctrl_reset_tb", "unknown_outputs"),
+    ("bench", "beilna_ctrl_tb", ("failures",)),
+    ("reset", "beilna_ctrl_reset_tb", ("unknown_outputs", "outputs_not_low_in_reset")),
 )
 
 COUNT = re.compile(r"\d+")
@@ -96,10 +96,10 @@ def main():
         check_tools()
         folder = run_folder()
         figures = []
-        for name, top, figure in BENCHES:
+        for name, top, names in BENCHES:
             log = simulate(folder, name, top)
             try:
-                figures.append((figure, read_result(log, figure)))
+                figures += [(figure, read_result(log, figure)) for figure in names]
             except SimError as error:
                 raise SimError(f"{name}: {error}") from None
     except (SimError, OSError) as error:

@@ -16,21 +16,24 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # Ports
 # ===========================================================================
 
-set async_inputs [get_ports {GAIN_HI RST_N}]
+set async_inputs [get_ports {GAIN_HI EN RST_N}]
+set analog_outputs [get_ports {GAIN_Q EN_Q}]
 
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK GAIN_HI RST_N}]
-set_load 0.01 [get_ports GAIN_Q]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK GAIN_HI EN RST_N}]
+set_load 0.01 $analog_outputs
 
-# GAIN_HI and RST_N are asynchronous to CLK and each reaches only the first
-# stage of a synchroniser, so no setup or hold relation to CLK exists. A
-# delay bound without hold keeps their wires short and their reset arc timed.
+# GAIN_HI, EN and RST_N are asynchronous to CLK and each reaches only the
+# first stage of a synchroniser, so no setup or hold relation to CLK exists.
+# A delay bound without hold keeps their wires short and their reset arc
+# timed.
 set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# gain_drv is an unclocked analog buffer, so GAIN_Q gets the same kind of
-# bound from its register instead of an output delay.
-set_max_delay 2.0 -ignore_clock_latency -to [get_ports GAIN_Q]
-set_false_path -hold -to [get_ports GAIN_Q]
+# gain_drv and the power-down switch are unclocked analog loads, so GAIN_Q
+# and EN_Q get the same kind of bound from their registers instead of an
+# output delay.
+set_max_delay 2.0 -ignore_clock_latency -to $analog_outputs
+set_false_path -hold -to $analog_outputs
 
 # ===========================================================================
 # Derate
