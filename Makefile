@@ -35,15 +35,20 @@ $(VENV)/.done: requirements.txt
 
 GDS       := build/gds/beilna_core.gds
 MACRO_GDS := build/gds/beilna_macro.gds
+MACRO_LEF := lef/beilna_macro.lef
 DRAWING   := layout/draw.py $(VENV)/.done
 
-gds: $(GDS) $(MACRO_GDS)
+gds: $(GDS) $(MACRO_GDS) $(MACRO_LEF)
 
 $(GDS): layout/core.py $(DRAWING)
 	$(PYTHON) layout/core.py $@
 
 $(MACRO_GDS): layout/macro.py layout/supply.py layout/gain_drv.py $(GDS) $(DRAWING)
 	$(PYTHON) layout/macro.py $@ $(GDS)
+
+# committed, and rewritten from the drawn macro
+$(MACRO_LEF): layout/lef.py $(MACRO_GDS)
+	$(PYTHON) layout/lef.py $(MACRO_GDS) $@
 
 # ===========================================================================
 # Verilog-A model and logic
