@@ -17,7 +17,7 @@ beilna tran: -40 dBm tone with the gain change passing through beilna_ctrl
 .include netlists/beilna_top.spice
 .include benches/surroundings.spice
 
-Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI VDDD VSSD CLK RST_N beilna_top
+Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN VDDD VSSD CLK RST_N beilna_top
 
 Vsupply  vsupply  0        dc {vdd}
 Vemf     emf      0        dc 0 sin(0 {emf} 2.14e9)
@@ -36,6 +36,11 @@ Xwire_clk    clock_board CLK bond_wire
 Vreset   reset_src 0       dc 0 pwl(0 0 5n 0 5.1n {vddd})
 Rreset   reset_src reset_board 100
 Xwire_rst    reset_board RST_N bond_wire
+
+* EN held on from the start, through its own bond wire
+Venable  enable_src 0      dc {vddd}
+Renable  enable_src enable_board 100
+Xwire_en     enable_board EN bond_wire
 
 .control
 tran 5p 185n 0 5p

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* beilna_top.spice  LNA macro with its gain-control logic
+* beilna_top.spice  LNA macro with its gain and enable logic
 * ---------------------------------------------------------------------------
 * Only the transient bench uses this top. Every bench that starts from an
 * operating point drives beilna's static GAIN_HI pin instead, because a
@@ -8,9 +8,12 @@
 .include beilna.spice
 .include beilna_ctrl.spice
 
-.subckt beilna_top RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI VDDD VSSD CLK RST_N
+.subckt beilna_top RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN VDDD VSSD CLK RST_N
 
-Xctrl     CLK RST_N GAIN_HI gain_q VDDD VSSD beilna_ctrl
+Xctrl     CLK RST_N GAIN_HI EN gain_q en_q VDDD VSSD beilna_ctrl
+
+* beilna has no EN pin on this branch, so en_q is left open here and joins
+* beilna's EN after the power-down switch is merged.
 Xlna      RFIN RFOUT VDD VSS LS_RTN IBIAS gain_q beilna
 
 .ends beilna_top
