@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup gds model ctrl test signoff bench margins crossings sensitivity pad-count supply-sweep model-sweeps plots results clean
+.PHONY: all setup gds lef model ctrl test signoff bench margins crossings sensitivity pad-count supply-sweep model-sweeps plots results clean
 
 all: gds test signoff
 
@@ -35,10 +35,14 @@ $(VENV)/.done: requirements.txt
 
 GDS       := build/gds/beilna_core.gds
 MACRO_GDS := build/gds/beilna_macro.gds
-MACRO_LEF := lef/beilna_macro.lef
+MACRO_LEF := build/lef/beilna_macro.lef
 DRAWING   := layout/draw.py $(VENV)/.done
 
 gds: $(GDS) $(MACRO_GDS) $(MACRO_LEF)
+
+# the committed LEF, copied from the one just written
+lef: $(MACRO_LEF)
+	cp $(MACRO_LEF) lef/beilna_macro.lef
 
 $(GDS): layout/core.py $(DRAWING)
 	$(PYTHON) layout/core.py $@
@@ -46,8 +50,9 @@ $(GDS): layout/core.py $(DRAWING)
 $(MACRO_GDS): layout/macro.py layout/supply.py layout/gain_drv.py $(GDS) $(DRAWING)
 	$(PYTHON) layout/macro.py $@ $(GDS)
 
-# committed, and rewritten from the drawn macro
+# signoff compares it with the committed one
 $(MACRO_LEF): layout/lef.py $(MACRO_GDS)
+	@mkdir -p $(dir $@)
 	$(PYTHON) layout/lef.py $(MACRO_GDS) $@
 
 # ===========================================================================
