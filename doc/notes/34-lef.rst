@@ -6,7 +6,10 @@ LEF abstract of beilna_macro
 
 layout/lef.py reads the drawn GDS and writes lef/beilna_macro.lef, which is
 committed with its first line naming the script and the GDS. ``make gds``
-rewrites it after build/gds/beilna_macro.gds. The abstract holds:
+writes a fresh copy to build/lef/beilna_macro.lef after
+build/gds/beilna_macro.gds, ``make lef`` copies it over the committed one,
+and signoff's rebuilt check in signoff/beilna_macro.toml fails while the two
+differ. The abstract holds:
 
 - MACRO, CLASS BLOCK, ORIGIN (the negated lower-left corner) and SIZE from
   the top cell's bounding box over every layer;
@@ -59,6 +62,4 @@ missing cell and a missing GDS.
 3. Limits
 ---------
 
-The obstruction is the drawn metal itself, with no halo. The committed
-LEF is whatever the last ``make gds`` wrote, and no check compares the
-committed copy with a fresh one.
+The obstruction is the drawn metal itself, with no halo.
