@@ -5,9 +5,9 @@
 .include beilna_macro.spice
 .include inductor_q10.spice
 
-.subckt beilna RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI
+.subckt beilna RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN
 
-Xmacro    RFIN RFOUT VDD VSS IBIAS GAIN_HI lg_in gate src vdd_rf drain vdd_chip node_a beilna_macro
+Xmacro    RFIN RFOUT VDD VSS IBIAS GAIN_HI EN lg_in gate src vdd_rf drain vdd_chip node_a beilna_macro
 
 * the RFIN bond wire adds 1 nH to Lg
 XLg       lg_in  gate   inductor_q10 l=2.9n

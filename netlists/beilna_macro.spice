@@ -6,10 +6,10 @@
 .include supply.spice
 .include gain_drv.spice
 
-.subckt beilna_macro RFIN RFOUT VDD VSS IBIAS GAIN_HI lg_in gate src vdd_rf drain vdd_chip node_a
+.subckt beilna_macro RFIN RFOUT VDD VSS IBIAS GAIN_HI EN lg_in gate src vdd_rf drain vdd_chip node_a
 
 Xsupply   VDD vdd_chip vdd_rf dump VSS supply
-Xcore     gate src drain dump out node_a steer IBIAS vdd_rf vdd_chip VSS beilna_core
+Xcore     gate src drain dump out node_a steer IBIAS EN vdd_rf vdd_chip VSS beilna_core
 Xgain     GAIN_HI steer vdd_rf VSS gain_drv
 
 * DC blocks, top plates on the macro's inner nodes

@@ -11,6 +11,6 @@
 .subckt beilna_top RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI VDDD VSSD CLK RST_N
 
 Xctrl     CLK RST_N GAIN_HI gain_q VDDD VSSD beilna_ctrl
-Xlna      RFIN RFOUT VDD VSS LS_RTN IBIAS gain_q beilna
+Xlna      RFIN RFOUT VDD VSS LS_RTN IBIAS gain_q VDDD beilna
 
 .ends beilna_top
