@@ -162,10 +162,10 @@ def fixture_head(title, includes):
     lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
 {lines}
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include {SURROUNDINGS}
 
-Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI beilna
+Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN beilna
 """
 
 

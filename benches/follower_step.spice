@@ -5,14 +5,14 @@ beilna follower_step: small step through the Ld tank into the follower
 * The tank rings at 2.14 GHz, so node c is divided by the drain's change at
 * the same instant and the overshoot is taken on that ratio.
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include netlists/beilna.spice
 .include benches/surroundings.spice
 
 Vsupply  vsupply  0        dc {vdd}
 
 Xsupply  VDD vdd_chip vdd_rf dump VSS supply
-Xcore    gate src drain dump out node_a steer IBIAS vdd_rf vdd_chip VSS beilna_core
+Xcore    gate src drain dump out node_a steer IBIAS EN vdd_rf vdd_chip VSS beilna_core
 Xgain    GAIN_HI steer vdd_rf VSS gain_drv
 Rsource  RFIN     0        50
 XCin     lg_in    RFIN_PAD cap_cmim w=81.6u l=81.6u

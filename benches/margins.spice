@@ -5,7 +5,7 @@ beilna margins: headroom of every stack at the operating point
 * Device probes need the schematic netlist (signoff sim --schematic), because
 * an extracted netlist renumbers devices.
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include benches/fixture.spice
 
 Vsupply  vsupply  0        dc {vdd}

@@ -7,7 +7,7 @@ beilna noise: noise figure at 2.14 GHz in both gain modes
 * A matched 6 dB pad at the same temperature checks that arithmetic: it must
 * read 1 + 7 T/290 with its 50 ohm load counted as added noise.
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include benches/fixture.spice
 
 Vsupply  vsupply  0        dc {vdd}

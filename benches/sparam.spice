@@ -3,7 +3,7 @@ beilna sparam: two-port S-parameters in both gain modes
 * sparam.spice  S-parameters, 0.1 to 10 GHz, both gain modes
 * ---------------------------------------------------------------------------
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include benches/fixture.spice
 
 Vsupply  vsupply  0        dc {vdd}

@@ -6,7 +6,7 @@ beilna startup: power-up from supply off, with no RF input
 * corner is read from a replica rppd of R_L's size driven by 1 mA, kept in the
 * bench because the extracted core is flat. I_b1 is added as an eighth of I_b2.
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .param ramp=100n
 .include benches/fixture.spice
 

@@ -3,7 +3,7 @@ beilna step: gain step at 2.14 GHz between the two modes
 * step.spice  High-gain less low-gain response at 2.14 GHz
 * ---------------------------------------------------------------------------
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include benches/fixture.spice
 
 Vsupply  vsupply  0        dc {vdd}

@@ -3,7 +3,7 @@ beilna supply: supply rejection and decap peaking
 * supply_rejection.spice  Supply tone to output, and decap peaking
 * ---------------------------------------------------------------------------
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include benches/fixture.spice
 
 Vsupply  vsupply  0        dc {vdd} ac 1

@@ -11,7 +11,7 @@ beilna tran: -40 dBm tone with the gain change passing through beilna_ctrl
 * the low-gain window after the reset release, the high-gain window after
 * GAIN_HI rises at 95 ns.
 
-.param gain_hi=0 gain_flip=95n
+.param gain_hi=0 gain_flip=95n en=1 en_rise=1
 .param emf=6.325m
 .param period=16.276n
 .include netlists/beilna_top.spice

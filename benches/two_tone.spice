@@ -4,7 +4,7 @@
 * The including deck sets emf, the EMF of each tone; half of it reaches a
 * matched input.
 
-.param gain_hi=1 gain_flip=1
+.param gain_hi=1 gain_flip=1 en=1 en_rise=1
 .include benches/fixture.spice
 
 * KLU gives the same figures as the default solver on the extracted macro (to

@@ -51,10 +51,10 @@ def deck(title, card, vdd, sources, runs):
     return f"""beilna model sweep: {title}
 .include {card}
 .include {MODEL_SUBCKT}
-.param vdd={vdd:g} gain_hi=1 gain_flip=1 emf=0 ripple=0
+.param vdd={vdd:g} gain_hi=1 gain_flip=1 en=1 en_rise=1 emf=0 ripple=0
 .include {SURROUNDINGS}
 
-Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI beilna
+Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN beilna
 
 {sources}
 

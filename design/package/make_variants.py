@@ -9,11 +9,11 @@ HERE = Path(__file__).resolve().parent
 
 # beilna's pads in the README's order. The digital pads of beilna_top lie
 # beyond the first VSS and are left out, because no sensitivity bench has them.
-PAD_ORDER = ("VSS", "VDD", "VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS",
+PAD_ORDER = ("VSS", "VDD", "VSS", "EN", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS",
              "LS_RTN", "VSS", "VSS")
-RFIN_BESIDE_LS = ("VSS", "VDD", "VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "LS_RTN",
+RFIN_BESIDE_LS = ("VSS", "VDD", "VSS", "EN", "GAIN_HI", "IBIAS", "VSS", "RFIN", "LS_RTN",
                   "VSS", "VSS", "VSS")
-VDD_NEAR_LS = ("VSS", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS", "LS_RTN", "VSS",
+VDD_NEAR_LS = ("VSS", "EN", "GAIN_HI", "IBIAS", "VSS", "RFIN", "VSS", "LS_RTN", "VSS",
                "VDD", "VSS", "VSS")
 
 # board end, die end and instance suffix of each signal pad
@@ -23,6 +23,7 @@ SIGNAL_WIRES = {
     "RFIN":    ("RFIN",        "RFIN_PAD", "rfin"),
     "IBIAS":   ("ibias_board", "IBIAS",    "ibias"),
     "GAIN_HI": ("gain_board",  "GAIN_HI",  "gain"),
+    "EN":      ("en_board",    "EN",       "en"),
 }
 
 COUPLING = 0.3
@@ -68,8 +69,9 @@ def header(description, scale):
         RULE,
         "* Typed out by design/package/make_variants.py, which is edited instead.",
         "* The including deck sets vsupply and the parameters gain_hi (starting level",
-        "* of GAIN_HI) and gain_flip (its change). Board nodes are lower case and",
-        "* return to node 0; the die's ground is VSS.",
+        "* of GAIN_HI), gain_flip (its change), en (starting level of EN) and en_rise",
+        "* (the time at which EN rises from 0). Board nodes are lower case and return",
+        "* to node 0; the die's ground is VSS.",
         "",
         ".subckt bond_wire board die",
         f"Lwire    board    wire     {henry(LENGTH * scale)}",
@@ -162,6 +164,7 @@ def count_variant(count):
         "Xwire_rfin   RFIN     RFIN_PAD bond_wire",
         "Xwire_ibias  ibias_board IBIAS bond_wire",
         "Xwire_gain   gain_board GAIN_HI bond_wire",
+        "Xwire_en     en_board EN       bond_wire",
     ]
     return lines + footer()
 

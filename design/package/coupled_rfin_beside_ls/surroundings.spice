@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 * Typed out by design/package/make_variants.py, which is edited instead.
 * The including deck sets vsupply and the parameters gain_hi (starting level
-* of GAIN_HI) and gain_flip (its change). Board nodes are lower case and
-* return to node 0; the die's ground is VSS.
+* of GAIN_HI), gain_flip (its change), en (starting level of EN) and en_rise
+* (the time at which EN rises from 0). Board nodes are lower case and return
+* to node 0; the die's ground is VSS.
 
 .subckt bond_wire board die
 Lwire    board    wire     1n
@@ -23,6 +24,8 @@ Lwire_vdd      vsupply      vdd_bond     1n
 Rwire_vdd      vdd_bond     VDD          0.5
 Lwire_vss2     0            vss2_bond    1n
 Rwire_vss2     vss2_bond    VSS          0.5
+Lwire_en       en_board     en_bond      1n
+Rwire_en       en_bond      EN           0.5
 Lwire_gain     gain_board   gain_bond    1n
 Rwire_gain     gain_bond    GAIN_HI      0.5
 Lwire_ibias    ibias_board  ibias_bond   1n
@@ -44,10 +47,11 @@ Rwire_vss6     vss6_bond    VSS          0.5
 Cattach  VSS      0        1p
 
 * coupling of 0.3 between neighbours, pads in order:
-* VSS VDD VSS GAIN_HI IBIAS VSS RFIN LS_RTN VSS VSS VSS
+* VSS VDD VSS EN GAIN_HI IBIAS VSS RFIN LS_RTN VSS VSS VSS
 Kvss1_vdd      Lwire_vss1     Lwire_vdd      0.3
 Kvdd_vss2      Lwire_vdd      Lwire_vss2     0.3
-Kvss2_gain     Lwire_vss2     Lwire_gain     0.3
+Kvss2_en       Lwire_vss2     Lwire_en       0.3
+Ken_gain       Lwire_en       Lwire_gain     0.3
 Kgain_ibias    Lwire_gain     Lwire_ibias    0.3
 Kibias_vss3    Lwire_ibias    Lwire_vss3     0.3
 Kvss3_rfin     Lwire_vss3     Lwire_rfin     0.3

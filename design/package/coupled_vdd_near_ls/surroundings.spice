@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 * Typed out by design/package/make_variants.py, which is edited instead.
 * The including deck sets vsupply and the parameters gain_hi (starting level
-* of GAIN_HI) and gain_flip (its change). Board nodes are lower case and
-* return to node 0; the die's ground is VSS.
+* of GAIN_HI), gain_flip (its change), en (starting level of EN) and en_rise
+* (the time at which EN rises from 0). Board nodes are lower case and return
+* to node 0; the die's ground is VSS.
 
 .subckt bond_wire board die
 Lwire    board    wire     1n
@@ -19,6 +20,8 @@ Rwire    wire     die      0.5
 * Every inductor runs from the board to the die.
 Lwire_vss1     0            vss1_bond    1n
 Rwire_vss1     vss1_bond    VSS          0.5
+Lwire_en       en_board     en_bond      1n
+Rwire_en       en_bond      EN           0.5
 Lwire_gain     gain_board   gain_bond    1n
 Rwire_gain     gain_bond    GAIN_HI      0.5
 Lwire_ibias    ibias_board  ibias_bond   1n
@@ -44,8 +47,9 @@ Rwire_vss6     vss6_bond    VSS          0.5
 Cattach  VSS      0        1p
 
 * coupling of 0.3 between neighbours, pads in order:
-* VSS GAIN_HI IBIAS VSS RFIN VSS LS_RTN VSS VDD VSS VSS
-Kvss1_gain     Lwire_vss1     Lwire_gain     0.3
+* VSS EN GAIN_HI IBIAS VSS RFIN VSS LS_RTN VSS VDD VSS VSS
+Kvss1_en       Lwire_vss1     Lwire_en       0.3
+Ken_gain       Lwire_en       Lwire_gain     0.3
 Kgain_ibias    Lwire_gain     Lwire_ibias    0.3
 Kibias_vss2    Lwire_ibias    Lwire_vss2     0.3
 Kvss2_rfin     Lwire_vss2     Lwire_rfin     0.3

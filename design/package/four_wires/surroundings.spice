@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 * Typed out by design/package/make_variants.py, which is edited instead.
 * The including deck sets vsupply and the parameters gain_hi (starting level
-* of GAIN_HI) and gain_flip (its change). Board nodes are lower case and
-* return to node 0; the die's ground is VSS.
+* of GAIN_HI), gain_flip (its change), en (starting level of EN) and en_rise
+* (the time at which EN rises from 0). Board nodes are lower case and return
+* to node 0; the die's ground is VSS.
 
 .subckt bond_wire board die
 Lwire    board    wire     1n
@@ -28,6 +29,7 @@ Xwire_ls     0        LS_RTN   bond_wire
 Xwire_rfin   RFIN     RFIN_PAD bond_wire
 Xwire_ibias  ibias_board IBIAS bond_wire
 Xwire_gain   gain_board GAIN_HI bond_wire
+Xwire_en     en_board EN       bond_wire
 
 * ===========================================================================
 * Board sources

@@ -7,7 +7,7 @@
 .include netlists/beilna.spice
 .include benches/surroundings.spice
 
-Xdut     RFIN_PAD RFOUT VDD die_vss LS_RTN IBIAS GAIN_HI beilna
+Xdut     RFIN_PAD RFOUT VDD die_vss LS_RTN IBIAS GAIN_HI EN beilna
 
 * Ls's own ground wire, kept in series so that Ls is the design's
 Xls_wire LS_RTN   die_vss  bond_wire

@@ -21,6 +21,7 @@ Cattach  die_vss  0        1p
 Xwire_rfin   RFIN     RFIN_PAD bond_wire
 Xwire_ibias  ibias_board IBIAS bond_wire
 Xwire_gain   gain_board GAIN_HI bond_wire
+Xwire_en     en_board EN       bond_wire
 
 * the bench's reference is the board
 Vboard   VSS      0        dc 0

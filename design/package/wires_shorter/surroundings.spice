@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 * Typed out by design/package/make_variants.py, which is edited instead.
 * The including deck sets vsupply and the parameters gain_hi (starting level
-* of GAIN_HI) and gain_flip (its change). Board nodes are lower case and
-* return to node 0; the die's ground is VSS.
+* of GAIN_HI), gain_flip (its change), en (starting level of EN) and en_rise
+* (the time at which EN rises from 0). Board nodes are lower case and return
+* to node 0; the die's ground is VSS.
 
 .subckt bond_wire board die
 Lwire    board    wire     0.8n
@@ -23,6 +24,8 @@ Lwire_vdd      vsupply      vdd_bond     0.8n
 Rwire_vdd      vdd_bond     VDD          0.4
 Lwire_vss2     0            vss2_bond    0.8n
 Rwire_vss2     vss2_bond    VSS          0.4
+Lwire_en       en_board     en_bond      0.8n
+Rwire_en       en_bond      EN           0.4
 Lwire_gain     gain_board   gain_bond    0.8n
 Rwire_gain     gain_bond    GAIN_HI      0.4
 Lwire_ibias    ibias_board  ibias_bond   0.8n
