@@ -21,6 +21,9 @@ DEVICES = {
     "Mcb":   ("nmos", 2.5, 0.13, 1),
     "Mbuf2": ("nmos", 6.25, 0.13, 16),
     "Mref2": ("nmos", 6.25, 0.13, 3),
+    "Mp":    ("pmos", 2.0, 0.13, 1),
+    "Mn":    ("nmos", 1.0, 0.13, 1),
+    "Msw":   ("nmos", 5.0, 0.13, 1),
 }
 
 # steering pair: 6 um units of two fingers, one M2a unit in every four
@@ -80,6 +83,17 @@ VSS_X = 61.0
 VCASC_FEED_X = 84.8
 IB1_FEED_X = 86.2
 
+# power-down devices in the gap between the two rings, the inverter's PMOS
+# in a notch of the mirror's NWell
+INVERTER_X = 59.0
+SWITCH_X = 61.0
+PMOS_Y = 3.0
+NMOS_Y = 7.0
+EN_X = 58.55            # EN down to the south edge, west of the vss pin
+EN_N_X = 60.5
+IBIAS_Y = 9.5
+NOTCH = (58.2, 60.4, 5.9)
+
 
 class Core(Canvas):
     def __init__(self, layout=None):
@@ -118,6 +132,7 @@ def draw():
     steering(core)
     follower(core)
     pmos_mirror(core)
+    power_down(core)
     pins(core)
     return core
 
@@ -421,6 +436,45 @@ def pmos_mirror(core):
     core.stack(64.7, 1.2, 65.3, 1.9, "Metal1", "Metal2")
 
 
+def power_down(core):
+    """EN inverter and IBIAS switch between the rings, over the mirror block."""
+    kind, finger, length, fingers = DEVICES["Mp"]
+    mp = core.mos(kind, finger, length, fingers, INVERTER_X, PMOS_Y)
+    kind, finger, length, fingers = DEVICES["Mn"]
+    mn = core.mos(kind, finger, length, fingers, INVERTER_X, NMOS_Y)
+    kind, finger, length, fingers = DEVICES["Msw"]
+    msw = core.mos(kind, finger, length, fingers, SWITCH_X, NMOS_Y)
+
+    # The notch joins the mirror's NWell, so the PMOS shares its ntap ring.
+    west, east, top = NOTCH
+    core.box("NWell", west, MIRROR_RING[3], east, top)
+
+    # en on both gates, up to Metal4
+    mp.gate_bar("top", [[0]], x1=EN_X - 0.15, x2=mp.x + 0.56)
+    mn.gate_bar("bottom", [[0]], x1=EN_X - 0.15, x2=mn.x + 0.56)
+    core.box("Metal1", EN_X - 0.4, mp.top + 0.27, EN_X + 0.4, mn.bottom - 0.27)
+    middle = (mp.top + mn.bottom) / 2
+    core.stack(EN_X - 0.4, middle - 0.4, EN_X + 0.4, middle + 0.4, "Metal1", "Metal4")
+
+    # en_n from both drains to the switch's gate on a Metal2 column
+    for device in (mp, mn):
+        y = (device.bottom + device.top) / 2
+        core.box("Metal1", device.strip(1) - 0.08, y - 0.15, EN_N_X + 0.15, y + 0.15)
+        core.stack(EN_N_X - 0.15, y - 0.15, EN_N_X + 0.15, y + 0.15, "Metal1", "Metal2")
+    core.box("Metal2", EN_N_X - 0.15, mp.y + 0.85, EN_N_X + 0.15, mn.y + 0.65)
+    y = msw.gate_bar("bottom", [[0]], x1=EN_N_X - 0.15, x2=msw.x + 0.56)
+    core.stack(EN_N_X - 0.15, y - 0.15, EN_N_X + 0.15, y + 0.15, "Metal1", "Metal2")
+
+    # supplies: the PMOS source down to the ntap ring, the NMOS sources out to the rings
+    core.box("Metal1", mp.strip(0) - 0.15, MIRROR_RING[3] - 0.5, mp.strip(0) + 0.15, mp.y + 0.2)
+    core.box("Metal1", 57.4, mn.y + 0.3, mn.strip(0) + 0.08, mn.y + 0.7)
+    core.box("Metal1", msw.strip(1) - 0.08, msw.y + 0.3, 64.6, msw.y + 0.7)
+
+    # switch drain on ibias, west to the ibias column
+    msw.strips([0], "Metal3", IBIAS_Y)
+    core.wire("Metal3", 0.8, (msw.strip(0), IBIAS_Y), (IBIAS_X, IBIAS_Y))
+
+
 # ===========================================================================
 # Pins
 # ===========================================================================
@@ -452,12 +506,14 @@ def pins(core):
     # south edge, over the mirror block on Metal4 but vdd_chip off its ring
     core.box("Metal4", 32.0, SOUTH, 32.8, 22.0)
     core.box("Metal4", IBIAS_X - 0.4, SOUTH, IBIAS_X + 0.4, 7.7)
+    core.box("Metal4", EN_X - 0.4, SOUTH, EN_X + 0.4, (PMOS_Y + 2.0 + NMOS_Y) / 2)
     core.stack(VSS_X - 1.0, 1.1, VSS_X + 1.0, 2.0, "Metal2", "Metal4")
     core.box("Metal4", VSS_X - 1.0, SOUTH, VSS_X + 1.0, 2.0)
     core.stack(69.0, MIRROR_RING[1], 71.0, MIRROR_RING[1] + 1.0, "Metal1", "Metal2")
     core.box("Metal2", 69.0, SOUTH, 71.0, MIRROR_RING[1] + 1.0)
     core.label("steer", "Metal4", 32.4, SOUTH + 0.3)
     core.label("ibias", "Metal4", IBIAS_X, SOUTH + 0.3)
+    core.label("en", "Metal4", EN_X, SOUTH + 0.3)
     core.label("vss", "Metal4", VSS_X, SOUTH + 0.3)
     core.label("vdd_chip", "Metal2", 70.0, SOUTH + 0.3)
 

@@ -29,17 +29,20 @@ RDAMP     = (2.0, 3.96)    # rppd w and l, 0.56 kohm, 2 um wide for matching
 # 3 mA in low gain) and are 2 um wide, so 4 mA each.
 POWER     = 6.0     # vdd_chip, vdd_rf and dump on TopMetal1
 RF_LINE   = 4.0     # gate, src and out on TopMetal1
-SIGNAL    = 1.0     # ibias, steer, node_a and GAIN_HI on Metal3 and Metal4
+SIGNAL    = 1.0     # ibias, steer, node_a, GAIN_HI and EN on Metal2 to Metal4
 VSS_STRAP = 8.0     # vss on Metal5 across the channel
 
 # channel tracks, up from the supply's north edge
 TRACK_IBIAS = 2.0
+TRACK_EN    = 5.0
 TRACK_VSS   = 8.0
 DRIVER_UP   = 14.0     # gain_drv's south edge
 DRIVER_WEST = 4.0      # gain_drv's west edge, beside the GAIN_HI pin
 RISER       = 140.0    # gain_drv's vdd_rf feed, between Cin and the core
 TRACK_DUMP  = 24.0
 TRACK_RF    = 33.0
+EN_WEST     = 3.0      # EN's drop to its track, west of gain_drv
+EN_ABOVE    = 3.0      # EN pin north of the GAIN_HI pin
 
 # RF row above the core
 TRACK_NORTH_DUMP = 7.0     # above the core's north edge
@@ -198,7 +201,7 @@ def supply_pins(macro, power, plan):
 
 
 def core_south(macro, plan, driver):
-    """vdd_chip, vss, ibias and steer from the core's south edge."""
+    """vdd_chip, vss, ibias, steer and en from the core's south edge."""
     bottom = plan.core[1]
     half = SIGNAL / 2
 
@@ -246,6 +249,19 @@ def core_south(macro, plan, driver):
     gain_y += plan.driver[1]
     macro.box("Metal2", 0.0, gain_y - 0.4, plan.driver[0] + gain_x + 0.15, gain_y + 0.4)
     macro.pin("GAIN_HI", "Metal2", 0.0, gain_y - 0.4, 2.0, gain_y + 0.4)
+
+    # EN from just north of GAIN_HI, down west of gain_drv and east along the
+    # channel on Metal3. EN drives gates alone, and this run reaches them only
+    # through Via3 onto the core's Metal4 stub, so it is off their net while
+    # Metal3 and below are etched and adds nothing to their ratios (Ant.b).
+    _, x, _ = plan.pin("en")
+    track = plan.track(TRACK_EN)
+    en_y = gain_y + EN_ABOVE
+    drop = bottom - 1.0
+    macro.wire("Metal3", SIGNAL, (half, en_y), (EN_WEST, en_y), (EN_WEST, track), (x, track), (x, drop))
+    macro.up(x - half, drop - half, x + half, drop + half, "Metal3", "Metal4")
+    macro.box("Metal4", x - 0.4, drop, x + 0.4, bottom + 0.3)
+    macro.pin("EN", "Metal3", 0.0, en_y - half, 2.0, en_y + half)
 
 
 # ===========================================================================
