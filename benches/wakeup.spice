@@ -41,19 +41,29 @@ meas tran t_enable when en_fraction=0.5 rise=1
 * settling of the supply current and of node a
 meas tran current_final avg supply_current from=1200n to=1300n
 let band = abs(supply_current/current_final - 1)
-meas tran t_current when band=0.02 cross=last
 meas tran node_a_final avg node_a from=1200n to=1300n
 let node_a_error = abs(node_a - node_a_final)
-meas tran t_node_a when node_a_error=5m cross=last
-
-let current_ns = (t_current - t_enable)*1e9
-let node_a_ns = (t_node_a - t_enable)*1e9
-let wakeup_ns = current_ns
-if node_a_ns > current_ns
-  let wakeup_ns = node_a_ns
-end
 let on_current_ma = current_final*1e3
-print on_current_ma current_ns node_a_ns wakeup_ns
+print on_current_ma
+
+* A macro that never turns off leaves a settling measure without a crossing.
+* The measure then keeps this start value and the wake-up is not printed, so
+* its row fails while the off current is still printed and judged.
+let t_current = -1
+let t_node_a = -1
+meas tran t_current when band=0.02 cross=last
+meas tran t_node_a when node_a_error=5m cross=last
+if (t_current > 0) & (t_node_a > 0)
+  let current_ns = (t_current - t_enable)*1e9
+  let node_a_ns = (t_node_a - t_enable)*1e9
+  let wakeup_ns = current_ns
+  if node_a_ns > current_ns
+    let wakeup_ns = node_a_ns
+  end
+  print current_ns node_a_ns wakeup_ns
+else
+  echo "a settling measure found no crossing, so no wake-up is printed"
+end
 .endc
 
 .end
