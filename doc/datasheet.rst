@@ -127,7 +127,7 @@ their order along the pad ring.
      - analog supply, between two VSS pads
    * - VSS
      - die's ground
-   * - GAIN_HI, IBIAS
+   * - EN, GAIN_HI, IBIAS
      - static pins, no RF current
    * - VSS
      - die's ground

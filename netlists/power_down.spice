@@ -11,7 +11,7 @@ XMn    en_n  en    vss      vss      sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=
 XMp    en_n  en    vdd_chip vdd_chip sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * IBIAS switch
-* one 5 um finger, under 200 ohm at ss_hot, so 200 uA holds IBIAS near 40 mV
+* one 5 um finger, 162 ohm at ss_hot, so the 200 uA reference holds IBIAS near 32 mV
 XMsw   ibias en_n  vss      vss      sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 .ends power_down

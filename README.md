@@ -5,11 +5,12 @@ power-constrained simultaneous noise and input match (PCSNIM) cascode, inductive
 with its capacitor across the input device, drives a quasi-floating-gate (QFG) class-AB voltage
 follower into 50 ohm. The follower is the technique the IP is built around. A static pin, GAIN_HI,
 steers three quarters of the cascode current into a dump node for a gain step near 12 dB while the
-input match stays put. The supply enters through a bond wire, a series rppd and a damped cap_cmim
-decap, and a second RC section feeds the RF load. Every device is sg13_lv MOS, rppd, rhigh or
+input match stays put. A second static pin, EN, turns the whole analog macro off by shorting IBIAS
+to VSS. The supply enters through a bond wire, a series rppd and a damped cap_cmim decap, and a
+second RC section feeds the RF load. Every device is sg13_lv MOS, rppd, rhigh or
 cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10. The rest of the macro,
 beilna_macro, is drawn from the kit's PCells: layout/core.py draws the core (cascode, steering
-pair, bias mirror and follower), and layout/macro.py places it with the supply network, gain_drv,
+pair, bias mirror, follower and the EN switch), and layout/macro.py places it with the supply network, gain_drv,
 Cin, Cout, Cd and Rdamp. Every transistor figure below is taken on the extracted macro in its
 package, where every pad reaches the board through a bond wire.
 beilna_ctrl, a small synchronous block on the digital supply, synchronises GAIN_HI to the
@@ -33,6 +34,7 @@ The datasheet is doc/datasheet.rst.
               |    [M1] Cex across gate and source
               |      |
        bias_mirror   Ls -- LS_RTN        IBIAS --> bias_mirror;  GAIN_HI --> gain_drv
+                                         EN --> power_down, which shorts IBIAS to VSS
 ```
 
 ## 1. Results
@@ -151,8 +153,9 @@ that everything that failed stands in signoff/pending.
 
 ## 3. Ports
 
-The ports of beilna_top are listed below. The analog macro beilna has the first seven, with
-GAIN_HI driving gain_drv directly, and every small-signal bench uses it.
+The ports of beilna_top are listed below. The analog macro beilna has the first eight, with
+GAIN_HI driving gain_drv directly, and every small-signal bench uses it. beilna_top ties beilna's
+EN to VDDD.
 
 | port | direction | level | function |
 |---|---|---|---|
@@ -162,6 +165,7 @@ GAIN_HI driving gain_drv directly, and every small-signal bench uses it.
 | LS_RTN | ground | 0 V | Ls's return, on a ground pad of its own |
 | IBIAS | in | current into the pin | 200 uA reference from the bench |
 | GAIN_HI | in | CMOS, asynchronous | 1 selects high gain, 0 low gain, three CLK cycles later |
+| EN | in | CMOS, VDD levels, static | 1 turns the analog macro on, 0 turns it off (beilna only) |
 | VDDD, VSSD | supply | 1.14 to 1.26 V | digital supply and ground of beilna_ctrl |
 | CLK | in | CMOS, VDDD levels | 61.44 MHz baseband clock |
 | RST_N | in | CMOS, VDDD levels | reset, asserted low at once, released on CLK, forces low gain |
@@ -182,6 +186,7 @@ no wire. The pads are listed below in their order along the pad ring.
 | VSS | die's ground |
 | VDD | analog supply, between two VSS pads |
 | VSS | die's ground |
+| EN | static enable pin |
 | GAIN_HI | static gain pin |
 | IBIAS | reference current |
 | VSS | die's ground |
@@ -194,16 +199,16 @@ no wire. The pads are listed below in their order along the pad ring.
 The input match holds the RFIN wire inside Lg and the LS_RTN wire inside Ls, so coupling between
 those two wires detunes it, and a VSS pad is placed between them. VDD sits between two VSS pads,
 whose opposite currents lower the supply loop's inductance. Those two VSS wires then carry most of
-the decap's return current, so GAIN_HI and IBIAS, which carry no RF current, are placed between
-them and the input pads. The die's VSS has six wires, the fewest that keep the supply rejection at
-18 dB or more at every corner. doc/notes/15-package-ground.rst gives the sensitivity runs behind
-the order and the count.
+the decap's return current, so EN, GAIN_HI and IBIAS, which carry no RF current, are placed
+between them and the input pads. The die's VSS has six wires, the fewest that keep the supply
+rejection at 18 dB or more at every corner. doc/notes/15-package-ground.rst gives the sensitivity
+runs behind the order and the count.
 
 LS_RTN is a pin of beilna, which holds the inductors, and not of beilna_macro, because the pad
-belongs to the chip's pad ring. beilna_macro's pins are the six ports of beilna, the inductors'
+belongs to the chip's pad ring. beilna_macro's pins are the seven ports of beilna, the inductors'
 ends (lg_in, gate, src, vdd_rf, drain) and vdd_chip and node_a, which the supply and startup
-benches read. GAIN_HI drives gates alone, so the chip must keep its wire to that pin short or
-give it an antenna diode.
+benches read. GAIN_HI and EN drive gates alone, so the chip must keep its wires to those pins
+short or give them an antenna diode.
 
 ## 4. Layout
 
@@ -220,10 +225,13 @@ the supply and the core, Cin (two 57.7 um plates, because one MIM may hold at mo
 the RFIN, lg_in, gate and src pins on the west edge, a 9 ohm rppd from the core's out to Cout, Cout and RFOUT on the east edge, and Cd,
 Rdamp, drain and vdd_rf on the north edge. vdd_chip, dump and vdd_rf run on 6 um of TopMetal1,
 which holds the macro's largest current of 7.5 mA many times over at the kit's densities for
-105 C. The floorplan is given in doc/notes/24-lean-supply-layout.rst. The picture below
-(doc/plots/plot_macro.py) shows the three inductors as keep-outs, each the kit's inductor2 PCell
-at 10 um width and 2.1 um spacing with the turns and inner diameter that give its value by the
-modified Wheeler expression, plus 25 um.
+105 C. EN leaves the west edge 3 um north of GAIN_HI and runs on Metal3 past gain_drv and along
+the channel to the core's Metal4 stub. It joins the stub through Via3 alone, so the run is not yet
+on the inverter's gates while Metal3 and the layers below are etched, and adds nothing to the
+kit's antenna ratio (Ant.b). The floorplan is given in doc/notes/24-lean-supply-layout.rst. The
+picture below (doc/plots/plot_macro.py) shows the three inductors as keep-outs, each the kit's
+inductor2 PCell at 10 um width and 2.1 um spacing with the turns and inner diameter that give its
+value by the modified Wheeler expression, plus 25 um.
 
 ![beilna_macro with its inductor keep-outs](doc/plots/macro_layout.png)
 
@@ -238,7 +246,9 @@ beilna_core is drawn by layout/core.py, one kit PCell at a time, with its wiring
 this core. The RF path runs west to east: Cex and the gate and source pins on the west, M1 with
 M3 and M4 at the end of its row in one substrate ring, the steering row above it, and the
 follower in a second ring to the east, with Cc1 and Cbat above. The PMOS mirror lies under both
-rings, in two rows in one NWell. Every pin ends on the core's edge. The two rings meet only at
+rings, in two rows in one NWell. The EN inverter and the IBIAS switch sit in the gap between the
+two rings, above the mirror block, with the inverter's PMOS in a notch of the mirror's NWell
+(doc/notes/27-power-down.rst). Every pin ends on the core's edge. The two rings meet only at
 the vss pin. The gate, drain and out nets run on Metal3, and the quasi-floating gates (g2 and
 node b) on Metal5. The matching that the circuit relies on is listed below.
 
@@ -269,7 +279,8 @@ beside the device.
 | netlists/lna_stage.spice | M1 with Cex and the gate feed Rg, steering pair M2a and M2b |
 | netlists/bias_mirror.spice | M3 diode on IBIAS, the NMOS-PMOS mirror for I_b1, the cascode-reference bias |
 | netlists/qfg_follower.spice | Cc1, Mbuf2, Mbuf1 with its QFG gate (Rb1, Cbat), R_L, Mref1, Mref2, Rb2 |
-| netlists/beilna_core.spice | the three blocks above, the drawn cell |
+| netlists/power_down.spice | EN inverter on vdd_chip and the NMOS switch from IBIAS to VSS |
+| netlists/beilna_core.spice | the four blocks above, the drawn cell |
 | netlists/supply.spice | Rs, the damped decap, Rf and C_f, R_dump and C_dump |
 | netlists/inductor_q10.spice | lumped inductor with its series resistance for Q = 10 at 2.14 GHz |
 | netlists/gain_drv.spice | three inverters on VDD_rf and the RC on the M2b gate |
