@@ -1,0 +1,51 @@
+Wake-up slower than the tran bench wants
+========================================
+
+Seen
+  The wakeup bench on the extracted macro gives 264.8 ns at tt, 392.0 ns at
+  ss_cold, 309.7 ns at ss_hot and 208.4 ns at ff_cold (doc/notes/27-power-down.rst).
+  The own row of 1000 ns is met at every corner. The tran bench on beilna_top
+  must open its windows after the synchronised EN, which rises about 83 ns
+  after the reset release, plus the wake-up and a margin, and end by 500 ns,
+  so a wake-up near 200 ns was wanted. At ss_cold, 83 + 392 ns leaves 25 ns
+  for the margin and both windows.
+
+Cause
+  M1's gate reaches its bias through Rg, which charges Cin, Cex and M1's Cgs
+  (about 11 pF) from IBIAS. IBIAS itself sags while Rg draws part of the
+  200 uA, which adds M3's 1/gm to Rg. The gate settles with a time constant
+  near 50 ns at tt, and the supply current is within 2 percent only once the
+  gate is within about 3 mV, some 5.3 time constants. Rg is rhigh, which
+  reads 3.88 kohm at tt and 5.31 kohm at ss_cold (an operating point of the
+  resistor alone at each corner's model and temperature), so ss_cold is the
+  slowest corner. The PMOS mirror's gate is not the cause: it comes within
+  0.1 V of its level about 10 ns after EN rises and then follows IBIAS.
+
+  The schematic deck of the wakeup bench at ss_cold was rerun in its run
+  folder with an ideal resistor in place of Rg, outside the project, to see
+  what is left without it. The wake-up there is listed below.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Rg
+       - wake-up at ss_cold, schematic (ns)
+     * - rhigh as drawn (5.31 kohm)
+       - 389.5
+     * - 4 kohm
+       - 305.1
+     * - 3 kohm
+       - 241.4
+     * - 1.5 kohm
+       - 151.0
+     * - 1 ohm
+       - 117.1, set by node a
+
+Fix
+  None in this first cut. Rg and Cin belong to the input match and the noise
+  figure, so neither was changed (Rg was already lowered from 10 kohm for
+  start-up, doc/notes/03-startup-gate-feed.rst). An rppd of the same typical
+  value reads 4.14 kohm at ss_cold and 4.20 kohm at ss_hot against rhigh's
+  5.31 and 4.17 kohm, so it would shorten the ss_cold figure but not the
+  ss_hot one, and it would change the input's noise and parasitics at every
+  corner.
