@@ -229,6 +229,13 @@ startup bench was not rerun at tt on f0af91a, and README section 1 gives
      - 6.321
      - 6.321
 
+The tran bench on beilna_top, with beilna's EN tied to VDDD, gives 14.487 dB
+of high gain and a step of 12.083 dB at tt, against 14.487 and 12.086 dB at
+commit f0af91a. The model bench at tt gives 14.108 dB, a step of 12.197 dB
+and band errors of 0.069 and 0.051 dB, as README section 1 gives (14.11,
+12.20 and 0.07 dB). Both ran with ``signoff sim signoff/beilna.toml BENCH
+--corner tt`` at commit f67d042.
+
 Planted fault
 -------------
 
@@ -241,8 +248,11 @@ four patches still apply, and the ring fault still reads 27.1 um for LU.b.
 Not run
 -------
 
-The whole sign-off, the mismatch samples, the tran bench on beilna_top, the
-iip3 and model benches, the crossings and ``make sensitivity`` were not run
-for this change. Of the package variants, the supply bench at tt ran in the
+The whole sign-off, the mismatch samples, the tran and model benches at
+corners other than tt, the iip3 benches, the crossings and ``make
+sensitivity`` were not run for this change. ``signoff run
+signoff/beilna_core.toml`` and ``signoff run signoff/beilna_macro.toml``
+ended in SIGNOFF PASS (core_step 11.749 dB and macro_supply_rejection
+19.311 dB, both worst at ss_cold). Of the package variants, the supply bench at tt ran in the
 coupled_pad_order variant (26.94 dB, as in doc/notes/15-package-ground.rst)
 and in common_ground (6.76 dB, the missed row that variant is for).
