@@ -234,7 +234,7 @@ of high gain and a step of 12.083 dB at tt, against 14.487 and 12.086 dB at
 commit f0af91a. The model bench at tt gives 14.108 dB, a step of 12.197 dB
 and band errors of 0.069 and 0.051 dB, as README section 1 gives (14.11,
 12.20 and 0.07 dB). Both ran with ``signoff sim signoff/beilna.toml BENCH
---corner tt`` at commit f67d042.
+--corner tt`` on the netlists, benches and layout of commit f67d042.
 
 Planted fault
 -------------
