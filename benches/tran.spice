@@ -11,7 +11,7 @@ beilna tran: -40 dBm tone with the gain change passing through beilna_ctrl
 * the low-gain window after the reset release, the high-gain window after
 * GAIN_HI rises at 95 ns.
 
-.param gain_hi=0 gain_flip=95n
+.param gain_hi=0 gain_flip=95n en=1 en_rise=1
 .param emf=6.325m
 .param period=16.276n
 .include netlists/beilna_top.spice
@@ -36,11 +36,6 @@ Xwire_clk    clock_board CLK bond_wire
 Vreset   reset_src 0       dc 0 pwl(0 0 5n 0 5.1n {vddd})
 Rreset   reset_src reset_board 100
 Xwire_rst    reset_board RST_N bond_wire
-
-* EN held on from the start, through its own bond wire
-Venable  enable_src 0      dc {vddd}
-Renable  enable_src enable_board 100
-Xwire_en     enable_board EN bond_wire
 
 .control
 tran 5p 185n 0 5p

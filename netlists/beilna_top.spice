@@ -11,9 +11,6 @@
 .subckt beilna_top RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN VDDD VSSD CLK RST_N
 
 Xctrl     CLK RST_N GAIN_HI EN gain_q en_q VDDD VSSD beilna_ctrl
-
-* beilna has no EN pin on this branch, so en_q is left open here and joins
-* beilna's EN after the power-down switch is merged.
-Xlna      RFIN RFOUT VDD VSS LS_RTN IBIAS gain_q beilna
+Xlna      RFIN RFOUT VDD VSS LS_RTN IBIAS gain_q en_q beilna
 
 .ends beilna_top
