@@ -23,7 +23,9 @@ DEVICES = {
     "Mref2": ("nmos", 6.25, 0.13, 3),
     "Mp":    ("pmos", 2.0, 0.13, 1),
     "Mn":    ("nmos", 1.0, 0.13, 1),
-    "Msw":   ("nmos", 5.0, 0.13, 1),
+    "Msw":   ("nmos", 5.0, 0.13, 2),
+    "Mvc":   ("nmos", 1.0, 0.13, 1),
+    "Mib":   ("nmos", 1.0, 0.13, 1),
 }
 
 # steering pair: 6 um units of two fingers, one M2a unit in every four
@@ -93,6 +95,15 @@ EN_X = 58.55            # EN down to the south edge, west of the vss pin
 EN_N_X = 60.5
 IBIAS_Y = 9.5
 NOTCH = (58.2, 60.4, 5.9)
+
+# follower bias clamps in the follower ring's south-east corner, under Rb1,
+# with en_n brought across on Metal3
+CLAMP_X = (80.0, 81.6)  # Mvc, Mib
+CLAMP_Y = 2.9
+EN_N_Y = 5.5
+EN_N_DROP_X = 79.3
+VCASC_CLAMP_Y = 2.4
+IB1_CLAMP_Y = 4.9
 
 
 class Core(Canvas):
@@ -437,7 +448,7 @@ def pmos_mirror(core):
 
 
 def power_down(core):
-    """EN inverter and IBIAS switch between the rings, over the mirror block."""
+    """EN inverter and IBIAS switch between the rings, bias clamps in the follower ring."""
     kind, finger, length, fingers = DEVICES["Mp"]
     mp = core.mos(kind, finger, length, fingers, INVERTER_X, PMOS_Y)
     kind, finger, length, fingers = DEVICES["Mn"]
@@ -462,17 +473,43 @@ def power_down(core):
         core.box("Metal1", device.strip(1) - 0.08, y - 0.15, EN_N_X + 0.15, y + 0.15)
         core.stack(EN_N_X - 0.15, y - 0.15, EN_N_X + 0.15, y + 0.15, "Metal1", "Metal2")
     core.box("Metal2", EN_N_X - 0.15, mp.y + 0.85, EN_N_X + 0.15, mn.y + 0.65)
-    y = msw.gate_bar("bottom", [[0]], x1=EN_N_X - 0.15, x2=msw.x + 0.56)
+    y = msw.gate_bar("bottom", [list(range(msw.fingers))], x1=EN_N_X - 0.15)
     core.stack(EN_N_X - 0.15, y - 0.15, EN_N_X + 0.15, y + 0.15, "Metal1", "Metal2")
 
     # supplies: the PMOS source down to the ntap ring, the NMOS sources out to the rings
     core.box("Metal1", mp.strip(0) - 0.15, MIRROR_RING[3] - 0.5, mp.strip(0) + 0.15, mp.y + 0.2)
     core.box("Metal1", 57.4, mn.y + 0.3, mn.strip(0) + 0.08, mn.y + 0.7)
-    core.box("Metal1", msw.strip(1) - 0.08, msw.y + 0.3, 64.6, msw.y + 0.7)
+    core.box("Metal1", msw.strip(2) - 0.08, msw.y + 0.3, 64.6, msw.y + 0.7)
 
-    # switch drain on ibias, west to the ibias column
-    msw.strips([0], "Metal3", IBIAS_Y)
-    core.wire("Metal3", 0.8, (msw.strip(0), IBIAS_Y), (IBIAS_X, IBIAS_Y))
+    # switch sources joined over the top, drain on ibias, west to the ibias column
+    msw.strips([0, 2], "Metal2", msw.top + 0.6)
+    core.box("Metal2", msw.strip(0) - STRIP / 2, msw.top + 0.3, msw.strip(2) + STRIP / 2, msw.top + 0.7)
+    msw.strips([1], "Metal3", IBIAS_Y)
+    core.wire("Metal3", 0.8, (msw.strip(1), IBIAS_Y), (IBIAS_X, IBIAS_Y))
+
+    # bias clamps, sources down to the follower ring
+    clamps = []
+    for name, x in zip(("Mvc", "Mib"), CLAMP_X):
+        kind, finger, length, fingers = DEVICES[name]
+        clamp = core.mos(kind, finger, length, fingers, x, CLAMP_Y)
+        core.box("Metal1", clamp.strip(0) - 0.15, 1.5, clamp.strip(0) + 0.15, clamp.y + 0.2)
+        clamps.append(clamp)
+    mvc, mib = clamps
+
+    # en_n across on Metal3 to both clamp gates
+    y = mvc.gate_bar("top", [[0]], x1=EN_N_DROP_X - 0.3, x2=mib.x + 0.56)
+    core.stack(EN_N_DROP_X - 0.3, y - 0.3, EN_N_DROP_X + 0.3, y + 0.3, "Metal1", "Metal3")
+    mib.gate_bar("top", [[0]])
+    core.pad(EN_N_X, EN_N_Y, "Metal2", "Metal3")
+    core.wire("Metal3", 0.3, (EN_N_X, EN_N_Y), (EN_N_DROP_X, EN_N_Y), (EN_N_DROP_X, y))
+
+    # drains onto the vcasc and ib1 columns
+    mvc.strips([1], "Metal2", VCASC_CLAMP_Y)
+    core.wire("Metal2", 0.4, (mvc.strip(1), VCASC_CLAMP_Y), (VCASC_FEED_X, VCASC_CLAMP_Y))
+    core.pad(VCASC_FEED_X, VCASC_CLAMP_Y, "Metal2", "Metal4")
+    mib.strips([1], "Metal3", IB1_CLAMP_Y)
+    core.wire("Metal3", 0.4, (mib.strip(1), IB1_CLAMP_Y), (IB1_FEED_X, IB1_CLAMP_Y))
+    core.pad(IB1_FEED_X, IB1_CLAMP_Y, "Metal3", "Metal4")
 
 
 # ===========================================================================

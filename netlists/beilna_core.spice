@@ -12,6 +12,6 @@
 Xstage    gate src drain dump ibias vdd_rf steer vss lna_stage
 Xbias     ibias ib1 vcasc vdd_chip vss bias_mirror
 Xfollower drain out node_a ib1 vcasc vdd_rf vss qfg_follower
-Xpower    en ibias vdd_chip vss power_down
+Xpower    en ibias vcasc ib1 vdd_chip vss power_down
 
 .ends beilna_core
