@@ -12,8 +12,8 @@ that covers it. Findings 9 and 10 came from a second reading of the plan, findin
 to 15 from a review of the first circuit and of the plan for the drawn
 core, the model and the logic, and findings 16 to 25 from a review of the
 signed-off macro and of the plan for drawing all of it in its package.
-Findings 19, 21 and 22 belong to the model and power-down work that follows
-the drawn macro, and their rows are not built yet. Findings 26 to 30 belong
+Findings 19, 21 and 22 belong to the model and power-down work that followed
+the lean macro. Findings 26 to 30 belong
 to the differential variant, which is not built yet, and are kept in the plan
 alone. Findings 31 to 40 came from a review of the drawn macro and of the
 plan for a lean macro, and one (40) from running the iip3 deck at four more
@@ -185,8 +185,17 @@ tone levels.
      - The model is exact at 2.14 GHz only, and wrong over frequency, supply
        ripple, drive and mode.
      - medium
-     - not built yet; it is the next step after the drawn macro
-     - none yet
+     - model/beilna.va takes the circuit's structure: a series R, L and C
+       input, a transconductance into a parallel RLC tank, the tanh where
+       the transistors compress, the follower's resistance with Cout, the
+       VDD pin network, a supply path to the output, a supply current per
+       mode and drive, and EN's off state. The model bench fits it at each
+       corner from block runs on the extracted macro in its package, and
+       compression against a small-signal transient at the same step
+       (doc/notes/30-model-structure.rst).
+     - the model's own rows over 1.5 to 3 GHz, S11 and S22 in band, supply
+       to output over 10 MHz to 10 GHz, input P1dB and supply current, at
+       every corner in each mode
    * - 20
      - The area figure covered the core alone, about 8 percent of the macro,
        and the nets around it carried no wire or plate parasitics.
@@ -201,14 +210,25 @@ tone levels.
      - Opening the tran windows after a wake-up of up to 1 us would stretch
        the tran bench about sixfold.
      - medium
-     - not built yet; it belongs to the power-down mode
-     - none yet
+     - The wakeup bench measures the wake-up on beilna without an RF tone.
+       Rg was halved to about 2 kohm, so the slowest corner wakes in about
+       210 ns, and the tran bench on beilna_top opens its windows at fixed
+       times after that with about 50 ns to spare and stops at 430 ns.
+     - rows off_current and wakeup at every corner; the tran rows; the CI
+       wall time of the clean-clone run (README section 1)
    * - 22
      - A planted fault that leaves out the PMOS pull-up is invisible, and an
        off row on VDD alone hides the reference current.
      - medium
-     - not built yet; it belongs to the power-down mode
-     - none yet
+     - Msw, from IBIAS to VSS, is the switch that acts, and no pull-up was
+       needed. Two small clamps hold vcasc and ib1 at VSS, because their
+       leakage kept the follower's devices conducting at the hot crossing
+       (doc/notes/35-off-leakage-hot-crossing.rst). The off current is read at the VDD pin with the 200 uA
+       reference still driven, and the bench also prints the current
+       through Msw and its on-resistance. The datasheet states that the
+       reference returns to VSS through Msw.
+     - row off_current at every corner; the fault ibias_switch_left_out,
+       caught by it
    * - 23
      - The plan put Cin's bottom plate on RFIN while the schematic named
        RFIN first, which is the top plate.

@@ -42,10 +42,34 @@ Cause
        - 117.1, set by node a
 
 Fix
-  None in this first cut. Rg and Cin belong to the input match and the noise
-  figure, so neither was changed (Rg was already lowered from 10 kohm for
-  start-up, doc/notes/03-startup-gate-feed.rst). An rppd of the same typical
-  value reads 4.14 kohm at ss_cold and 4.20 kohm at ss_hot against rhigh's
-  5.31 and 4.17 kohm, so it would shorten the ss_cold figure but not the
-  ss_hot one, and it would change the input's noise and parasitics at every
-  corner.
+  Rg, which belongs to the input match and the noise figure, was first left
+  alone, and the tran bench could not fit. Rg was then drawn twice as wide
+  (rhigh 1 by 1.1 um, near 2 kohm at tt), still 40 times the source, in
+  commit 46a10d1. On the schematic at ss_hot that cost 0.07 dB of NF (3.16
+  to 3.24 dB) and 0.07 dB of S21 (13.98 to 13.91 dB). The wakeup bench on
+  the extracted macro then gives the figures below (``signoff sim
+  signoff/beilna.toml wakeup --corner CORNER``). With the clamps of note 35
+  added later, each grew by about 1 ns.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - wake-up, Rg 0.5 um wide (ns)
+       - wake-up, Rg 1 um wide (ns)
+     * - tt
+       - 264.8
+       - 147.8
+     * - ss_cold
+       - 392.0
+       - 207.8
+     * - ss_hot
+       - 309.7
+       - 172.6
+     * - ff_cold
+       - 208.4
+       - 118.5
+
+  The synchronised EN reaches beilna about 84 ns after the reset release,
+  so the tran bench opens its low-gain window at 340 ns, about 50 ns after
+  the slowest corner has woken.
