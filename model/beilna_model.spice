@@ -4,8 +4,6 @@
 * The including deck supplies the card `.model beilna_fit beilna ...` and
 * loads build/model/beilna.osdi from its .spiceinit.
 
-* LS_RTN is the ground pad of the transistors' Ls and has no part in the model.
-
-.subckt beilna RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI
-Nmodel   RFIN RFOUT VDD VSS GAIN_HI IBIAS beilna_fit
+.subckt beilna RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN
+Nmodel   RFIN RFOUT VDD VSS LS_RTN IBIAS GAIN_HI EN beilna_fit
 .ends beilna

@@ -1,213 +1,146 @@
 # ---------------------------------------------------------------------------
-# sweep.py  Compression and supply-ripple sweeps of the fitted model
+# sweep.py  Model and transistor curves from one model bench run
 # ---------------------------------------------------------------------------
 import argparse
 import csv
-import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from beilna_meas import model_bench, model_fit
-from beilna_meas.model_bench import CENTER, SURROUNDINGS, MODEL_SUBCKT
+from beilna_meas.sparam import db
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORDS = ROOT / "build" / "model"
 PLOTS = ROOT / "doc" / "plots"
-
-POWERS_DBM = np.arange(-40.0, 0.5, 1.0)
-RIPPLES_MV = np.array([1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0])
-COMPRESSION_DB = 1.0
-MODE_LEVELS = {"hg": 1, "lg": 0}
 MODE_NAMES = {"hg": "high gain", "lg": "low gain"}
+COLOURS = {"hg": "tab:blue", "lg": "tab:orange"}
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(
         prog="model/sweep.py",
-        description="Sweep input power and supply ripple on the fitted model alone.")
-    parser.add_argument("card", type=Path, help="fitted .model card, as the model bench writes it")
-    parser.add_argument("--records", type=Path, default=RECORDS, help="folder of the CSV records")
+        description="Plot the model against the extracted macro from one model bench run folder.")
+    parser.add_argument("folder", type=Path, help="run folder of the model bench (spec/model/CORNER)")
+    parser.add_argument("--run", required=True, help="name of the run, printed under each plot")
     parser.add_argument("--plots", type=Path, default=PLOTS, help="folder of the PNG plots")
+    parser.add_argument("--records", type=Path, help="folder of the CSV records (default: the run folder)")
     return parser.parse_args(argv)
 
 
-def card_supply(card):
-    """vdd0 of the card, the supply of the corner that it was fitted at."""
-    match = re.search(r"^\+\s*vdd0\s*=\s*(\S+)", card.read_text(), re.MULTILINE)
-    if not match:
-        raise model_fit.FitError(f"{card}: holds no vdd0")
-    return float(match.group(1))
+# ---------------------------------------------------------------------------
+# Curves
+# ---------------------------------------------------------------------------
+
+def curves(folder):
+    """Every curve of both modes, transistors ("ref") and model."""
+    result = {}
+    for mode in model_bench.MODES:
+        frequency, s11, s21, _ = model_bench.sparameters(folder / f"fit_{mode}.s2p")
+        _, model_s11, model_s21, _ = model_bench.sparameters(folder / f"model_{mode}.s2p")
+        supply_frequency, output, _, _ = model_bench.supply_response(folder / f"supply_{mode}.dat")
+        _, model_output, _, _ = model_bench.supply_response(folder / f"model_supply_{mode}.dat")
+        levels = model_bench.LEVELS_DBM[mode]
+        drive = model_bench.drive_response(folder / f"drive_{mode}.dat", levels)
+        model_drive = model_bench.drive_response(folder / f"model_drive_{mode}.dat", levels)
+        result[mode] = {
+            "frequency": frequency, "s21": db(s21), "model_s21": db(model_s21),
+            "s11": db(s11), "model_s11": db(model_s11),
+            "supply_frequency": supply_frequency, "supply": db(output), "model_supply": db(model_output),
+            "levels": np.array(levels),
+            "gain": gain_db(drive), "model_gain": gain_db(model_drive),
+            "current": np.concatenate([[drive.rest], drive.currents]) * 1e3,
+            "model_current": np.concatenate([[model_drive.rest], model_drive.currents]) * 1e3,
+        }
+    return result
+
+
+def gain_db(drive):
+    """Transient gain at each level, 20 log of 2 V_out over the EMF."""
+    emf = np.array([model_bench.emf_volts(level) for level in drive.levels])
+    return 20 * np.log10(2 * drive.outputs / emf)
+
+
+def write_records(folder, result):
+    with (folder / "sweep_drive.csv").open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["mode", "pin_dbm", "gain_db", "model_gain_db", "supply_ma", "model_supply_ma"])
+        for mode, values in result.items():
+            writer.writerow([mode, "rest", "", "", f"{values['current'][0]:.5f}",
+                             f"{values['model_current'][0]:.5f}"])
+            for index, level in enumerate(values["levels"]):
+                writer.writerow([mode, f"{level:g}", f"{values['gain'][index]:.4f}",
+                                 f"{values['model_gain'][index]:.4f}",
+                                 f"{values['current'][index + 1]:.5f}",
+                                 f"{values['model_current'][index + 1]:.5f}"])
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Plots
 # ---------------------------------------------------------------------------
 
-def deck(title, card, vdd, sources, runs):
-    runs = "\n".join(runs)
-    return f"""beilna model sweep: {title}
-.include {card}
-.include {MODEL_SUBCKT}
-.param vdd={vdd:g} gain_hi=1 gain_flip=1 emf=0 ripple=0
-.include {SURROUNDINGS}
-
-Xdut     RFIN_PAD RFOUT VDD VSS LS_RTN IBIAS GAIN_HI beilna
-
-{sources}
-
-.control
-save RFOUT VSS
-{runs}
-.endc
-
-.end
-"""
-
-
-def tone_runs(kind, parameter, values, scale):
-    """One transient a mode and value, with PARAMETER set to value * scale."""
-    runs, files = [], {}
-    for mode, level in MODE_LEVELS.items():
-        for index, value in enumerate(values):
-            name = f"{kind}_{mode}_{index:02d}.dat"
-            runs += [f"alterparam gain_hi={level}", f"alterparam {parameter}={scale(value):.6e}",
-                     "reset", model_bench.tone_transient(), "let output = v(RFOUT) - v(VSS)",
-                     f"wrdata {name} output"]
-            files[mode, value] = name
-    return runs, files
-
-
-def compression_runs():
-    return tone_runs("compression", "emf", POWERS_DBM, model_bench.emf_volts)
-
-
-def supply_runs():
-    return tone_runs("supply", "ripple", RIPPLES_MV, lambda ripple: ripple * 1e-3)
-
-
-COMPRESSION_SOURCES = f"""Vsupply  vsupply  0        dc {{vdd}}
-Vemf     emf      VSS      dc 0 sin(0 {{emf}} {CENTER:g})
-Rsource  emf      RFIN_PAD 50
-Rload    RFOUT    VSS      50"""
-
-SUPPLY_SOURCES = f"""Vsupply  vsupply  0        dc {{vdd}} sin({{vdd}} {{ripple}} {CENTER:g})
-Rsource  RFIN_PAD VSS      50
-Rload    RFOUT    VSS      50"""
-
-
-# ---------------------------------------------------------------------------
-# Figures
-# ---------------------------------------------------------------------------
-
-def dbm(amplitude):
-    """Power in dBm of a sine of this amplitude into 50 ohm."""
-    return 10 * math.log10(amplitude ** 2 / (2 * model_fit.REFERENCE_OHMS) / 1e-3)
-
-
-def compression_point(powers, gains):
-    """Available input power at which the gain is 1 dB below its first value.
-
-    None when the sweep ends before the gain has fallen that far.
-    """
-    drop = gains[0] - np.asarray(gains)
-    beyond = np.flatnonzero(drop >= COMPRESSION_DB)
-    if beyond.size == 0:
-        return None
-    index = beyond[0]
-    if index == 0:
-        raise model_fit.FitError("the gain is already compressed at the lowest power")
-    share = (COMPRESSION_DB - drop[index - 1]) / (drop[index] - drop[index - 1])
-    return float(powers[index - 1] + share * (powers[index] - powers[index - 1]))
-
-
-def compression_sweep(folder, card, vdd):
-    runs, files = compression_runs()
-    text = deck("compression", card, vdd, COMPRESSION_SOURCES, runs)
-    model_bench.simulate(folder, "compression", text)
-    rows, results = [], {}
-    for mode in MODE_LEVELS:
-        gains = []
-        for power in POWERS_DBM:
-            output = model_bench.output_amplitude(folder / files[mode, power])
-            gain = 20 * math.log10(2 * output / model_bench.emf_volts(power))
-            gains.append(gain)
-            rows.append({"mode": mode, "pin_dbm": f"{power:.1f}", "pout_dbm": f"{dbm(output):.4f}",
-                         "gain_db": f"{gain:.4f}"})
-        results[mode] = (np.array(gains), compression_point(POWERS_DBM, gains))
-    return rows, results
-
-
-def supply_sweep(folder, card, vdd):
-    runs, files = supply_runs()
-    text = deck("supply ripple", card, vdd, SUPPLY_SOURCES, runs)
-    model_bench.simulate(folder, "supply", text)
-    rows, results = [], {}
-    for mode in MODE_LEVELS:
-        outputs, rejections = [], []
-        for ripple in RIPPLES_MV:
-            output = model_bench.output_amplitude(folder / files[mode, ripple])
-            rejection = 20 * math.log10(ripple * 1e-3 / output)
-            outputs.append(output * 1e3)
-            rejections.append(rejection)
-            rows.append({"mode": mode, "ripple_mv": f"{ripple:g}", "output_mv": f"{output * 1e3:.6g}",
-                         "rejection_db": f"{rejection:.4f}"})
-        results[mode] = (np.array(outputs), np.array(rejections))
-    return rows, results
-
-
-# ---------------------------------------------------------------------------
-# Records and plots
-# ---------------------------------------------------------------------------
-
-def write_csv(path, rows):
-    with path.open("w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-
-
-def plot_compression(path, results):
+def figure(rows, run, height=3.4):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=120)
-    for mode, (gains, p1db) in results.items():
-        line, = axes.plot(POWERS_DBM, gains, label=MODE_NAMES[mode])
-        if p1db is not None:
-            axes.axvline(p1db, color=line.get_color(), linestyle=":", linewidth=1)
-            axes.annotate(f"P1dB {p1db:.1f} dBm", (p1db, np.interp(p1db, POWERS_DBM, gains)),
-                          textcoords="offset points", xytext=(4, 6), fontsize=8)
-    axes.set_xlabel("available input power (dBm)")
-    axes.set_ylabel("gain at 2.14 GHz (dB)")
-    axes.set_title("beilna model, compression")
-    axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    canvas, axes = plt.subplots(rows, 1, figsize=(6.4, height * rows), dpi=110, squeeze=False)
+    canvas.text(0.01, 0.005, f"model (dashed) and extracted macro (solid), {run}", fontsize=7)
+    return plt, canvas, axes[:, 0]
 
 
-def plot_supply(path, results):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def pair(axes, x, reference, model, mode, semilog=False):
+    plot = axes.semilogx if semilog else axes.plot
+    plot(x, reference, color=COLOURS[mode], label=f"{MODE_NAMES[mode]}, transistors")
+    plot(x, model, color=COLOURS[mode], linestyle="--", label=f"{MODE_NAMES[mode]}, model")
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=120)
-    for mode, (outputs, rejections) in results.items():
-        axes.loglog(RIPPLES_MV, outputs, marker="o", markersize=3,
-                    label=f"{MODE_NAMES[mode]}, rejection {np.min(rejections):.1f} dB")
-    axes.set_xlabel("supply tone at 2.14 GHz (mV)")
-    axes.set_ylabel("output at 2.14 GHz (mV)")
-    axes.set_title("beilna model, supply ripple")
+
+def finish(plt, canvas, path):
+    canvas.tight_layout(rect=(0, 0.02, 1, 1))
+    canvas.savefig(path)
+    plt.close(canvas)
+
+
+def plot_sparameters(path, result, run):
+    plt, canvas, (top, bottom) = figure(2, run)
+    for mode, values in result.items():
+        pair(top, values["frequency"] / 1e9, values["s21"], values["model_s21"], mode)
+        pair(bottom, values["frequency"] / 1e9, values["s11"], values["model_s11"], mode)
+    for axes, name in ((top, "S21 (dB)"), (bottom, "S11 (dB)")):
+        axes.axvspan(2.11, 2.17, color="0.9")
+        axes.set_ylabel(name)
+        axes.grid(True, linewidth=0.4)
+    top.set_title("beilna model against the transistors at the die's pads, tt")
+    bottom.set_xlabel("frequency (GHz)")
+    top.legend(fontsize=7)
+    finish(plt, canvas, path)
+
+
+def plot_supply(path, result, run):
+    plt, canvas, (axes,) = figure(1, run, height=3.8)
+    for mode, values in result.items():
+        pair(axes, values["supply_frequency"], values["supply"], values["model_supply"], mode, semilog=True)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output over supply source (dB)")
+    axes.set_title("beilna model, supply source to output, tt")
     axes.grid(True, which="both", linewidth=0.4)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    axes.legend(fontsize=7)
+    finish(plt, canvas, path)
+
+
+def plot_drive(path, result, run):
+    plt, canvas, (top, bottom) = figure(2, run)
+    for mode, values in result.items():
+        pair(top, values["levels"], values["gain"], values["model_gain"], mode)
+        pair(bottom, values["levels"], values["current"][1:], values["model_current"][1:], mode)
+    top.set_ylabel("gain at 2.14 GHz (dB)")
+    bottom.set_ylabel("supply current (mA)")
+    bottom.set_xlabel("available input power (dBm)")
+    top.set_title("beilna model, compression and supply current under drive, tt")
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.4)
+    top.legend(fontsize=7)
+    finish(plt, canvas, path)
 
 
 # ---------------------------------------------------------------------------
@@ -216,35 +149,25 @@ def plot_supply(path, results):
 
 def main(argv=None):
     arguments = parse(argv)
-    card = arguments.card.resolve()
+    folder = arguments.folder.resolve()
     try:
-        if not card.is_file():
-            raise model_fit.FitError(f"{card}: no such file")
-        vdd = card_supply(card)
-        folder = (arguments.records / "sweep").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        lines = ["set num_threads=1", "set norefvalue", f"osdi {model_bench.model_osdi()}"]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-        compression_rows, compression = compression_sweep(folder, card, vdd)
-        supply_rows, supply = supply_sweep(folder, card, vdd)
+        if not folder.is_dir():
+            raise model_fit.FitError(f"{folder}: no such folder")
+        result = curves(folder)
     except Exception as error:
         message = " ".join(str(error).split())
         print(f"sweep: error: {message}", file=sys.stderr)
         return 1
 
-    write_csv(arguments.records / "compression.csv", compression_rows)
-    write_csv(arguments.records / "supply.csv", supply_rows)
+    write_records(arguments.records or folder, result)
     arguments.plots.mkdir(parents=True, exist_ok=True)
-    plot_compression(arguments.plots / "model_compression.png", compression)
-    plot_supply(arguments.plots / "model_supply.png", supply)
+    plot_sparameters(arguments.plots / "model_sparam.png", result, arguments.run)
+    plot_supply(arguments.plots / "model_supply.png", result, arguments.run)
+    plot_drive(arguments.plots / "model_drive.png", result, arguments.run)
 
-    print(f"{'mode':<6}{'gain_db':>10}{'p1db_dbm':>12}{'rejection_db':>15}")
-    for mode in MODE_LEVELS:
-        gains, p1db = compression[mode]
-        rejection = np.min(supply[mode][1])
-        text = f"{p1db:.2f}" if p1db is not None else "above 0"
-        print(f"{mode:<6}{gains[0]:>10.2f}{text:>12}{rejection:>15.2f}")
+    print(f"{'mode':<6}{'rest_ma':>10}{'model_ma':>10}")
+    for mode, values in result.items():
+        print(f"{mode:<6}{values['current'][0]:>10.3f}{values['model_current'][0]:>10.3f}")
     return 0
 
 
