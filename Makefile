@@ -57,12 +57,14 @@ $(OSDI): model/beilna.va
 	@mkdir -p $(dir $@)
 	openvaf model/beilna.va -o $@
 
-# fit at tt on the extracted core, then sweep the model alone
-MODEL_CARD := build/model/bench_tt/spec/model/tt/beilna_fit.model
+# the model bench at tt on the extracted macro, then its curves against the
+# transistors' from that run folder
+MODEL_RUN := build/model/bench_tt/spec/model/tt
+MODEL_RUN_NAME ?= model bench at tt, commit $(shell git rev-parse --short HEAD)
 
 model-sweeps: setup gds model
 	signoff sim signoff/beilna.toml model --corner tt --out build/model/bench_tt
-	PYTHONPATH=. $(PYTHON) model/sweep.py $(MODEL_CARD)
+	PYTHONPATH=. $(PYTHON) model/sweep.py $(MODEL_RUN) --run "$(MODEL_RUN_NAME)"
 
 # reruns the stock flow and rewrites netlists/beilna_ctrl.spice
 ctrl: setup

@@ -273,13 +273,13 @@ save RFOUT VSS VDD vsupply#branch
 def level_expression(levels):
     """Tone amplitude over time: quiet, then each level held.
 
-    Each change is a tanh step, because the corner of a PWL source stalls the
-    model's transient at its breakpoint (OpenVAF's implicit equations).
+    Each change is a tanh step, centred RAMP after the end of the level
+    before, so that level's window closes before the step starts.
     """
     terms, previous = [], 0.0
     for index, level in enumerate(levels):
         amplitude = emf_volts(level)
-        middle = QUIET + index * HOLD + RAMP / 2
+        middle = QUIET + index * HOLD + RAMP
         terms.append(f"{(amplitude - previous) / 2:.6e} * (1 + tanh((time - {middle:.6e}) / {RAMP / 5:.6e}))")
         previous = amplitude
     return " + ".join(terms)

@@ -85,7 +85,7 @@ def figure(rows, run, height=3.4):
     import matplotlib.pyplot as plt
 
     canvas, axes = plt.subplots(rows, 1, figsize=(6.4, height * rows), dpi=110, squeeze=False)
-    canvas.text(0.01, 0.005, f"model (dashed) and extracted macro (solid), {run}", fontsize=7)
+    canvas.text(0.01, 0.005, f"model/sweep.py: model (dashed), extracted macro (solid), {run}", fontsize=7)
     return plt, canvas, axes[:, 0]
 
 
