@@ -49,7 +49,9 @@ SUPPLY_LOW, SUPPLY_HIGH, SUPPLY_PER_DECADE = 10e6, 10e9, 50
 
 # Stepped drive: a quiet start, then each level held until the supply
 # current has settled to about 0.1 percent, measured over its last periods.
-LEVELS_DBM = {"hg": (-40.0, -27.0, -24.0, -21.0, -18.0, -15.0, -12.0),
+# High gain reaches -6 dBm, so that a macro with 8 dB less gain still
+# compresses by 1 dB and its model is fitted and judged.
+LEVELS_DBM = {"hg": (-40.0, -27.0, -24.0, -21.0, -18.0, -15.0, -12.0, -9.0, -6.0),
               "lg": (-40.0, -15.0, -12.0, -9.0, -6.0, -3.0, 0.0)}
 QUIET = 8e-9
 HOLD = 16e-9
