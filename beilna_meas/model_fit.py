@@ -33,6 +33,11 @@ PATH_START_HIGH = 8e9
 PATH_START_DAMPING = 0.02
 PATH_FLOOR = 1e-3
 
+# Poles are held within three times the top of the supply grid. Left free,
+# the fit put a pair near 300 GHz, whose large residues nearly cancel the
+# direct term.
+PATH_POLE_LIMIT = 30.0
+
 # compression
 COMPRESSION_LEAST_DB = 0.5
 COMPRESSION_AIM_DB = 1.0
@@ -332,6 +337,7 @@ def pole_matrix(poles):
 def tidy_poles(values):
     """Stable poles, the real ones first, each pair as p and its conjugate."""
     values = np.where(values.real > 0, -values.real + 1j * values.imag, values)
+    values = np.where(np.abs(values) > PATH_POLE_LIMIT, values * PATH_POLE_LIMIT / np.abs(values), values)
     real = sorted(float(value.real) for value in values if abs(value.imag) <= 1e-9 * abs(value))
     pairs = sorted((value for value in values if value.imag > 1e-9 * abs(value)), key=abs)
     poles = [complex(value, 0) for value in real]
