@@ -432,7 +432,7 @@ def card_values(first, inputs=None, tanks=None, outputs=None, path=None, limits=
             values.update({f"r_out_{mode}": load.r, f"c_out_{mode}": load.c, f"tau_f_{mode}": load.tau})
         values[f"idd_{mode}"] = first["rest"][mode]
         if drives:
-            values[f"k_drive_{mode}"] = drives[mode]
+            values[f"k_drive_{mode}"], values[f"k_swing_{mode}"] = drives[mode]
         if path:
             values[f"d_{mode}"] = path.d[mode]
             for index in range(model_fit.PATH_SECTIONS):
@@ -503,12 +503,15 @@ def final_fit(folder, first, vdd):
         def swing(power_dbm):
             return drive.outputs[0] * emf_volts(power_dbm) / emf_volts(drive.levels[0]) / center_load
 
-        # tanh compressed by 1 dB at the transistors' P1dB, current at the nearest level
+        # tanh compressed by 1 dB at the transistors' P1dB, current at the
+        # level nearest 1 dB and at the top level
         p1db = model_fit.input_p1db(drive.levels, compressions)
         limit = model_fit.limit_voltage(10 ** (-model_fit.COMPRESSION_AIM_DB / 20), swing(p1db))
         level = model_fit.fit_level(compressions)
         limits[mode] = limit.v_lim
-        drives[mode] = model_fit.drive_factor(drive.currents[level] - drive.rest, swing(drive.levels[level]))
+        chosen = [level, len(drive.levels) - 1]
+        drives[mode] = model_fit.drive_factors(drive.currents[chosen] - drive.rest,
+                                               [swing(drive.levels[index]) for index in chosen], limit.v_lim)
         details[mode] = {"p1db_dbm": p1db, "drive_level_dbm": float(drive.levels[level]),
                          "compression_db": [float(value) for value in compressions],
                          "rest_amps": drive.rest, "currents_amps": [float(value) for value in drive.currents]}

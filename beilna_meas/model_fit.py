@@ -7,7 +7,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 CENTER = 2.14e9
 REFERENCE_OHMS = 50.0
@@ -38,9 +38,10 @@ PATH_FLOOR = 1e-3
 # direct term.
 PATH_POLE_LIMIT = 30.0
 
-# compression
+# compression, and the supply current's fit at the level nearest 1 dB
 COMPRESSION_LEAST_DB = 0.5
 COMPRESSION_AIM_DB = 1.0
+FIRST_LEVEL_WEIGHT = 30.0
 
 # drawn supply network, the starting point of its fit
 SUPPLY_START = (2.9, 16.6e-12, 8.0, 33.2e-12, 4.0, 41.5e-12)
@@ -616,11 +617,34 @@ def input_p1db(levels_dbm, compressions):
     return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
 
 
-def drive_factor(extra_current, amplitude):
-    """k_drive, the extra supply current over the mean square of the tank voltage."""
-    if not amplitude > 0:
-        raise FitError(f"the tank amplitude {amplitude} V is not positive")
-    return float(extra_current / (amplitude ** 2 / 2))
+def mean_square_tanh(x, points=HARMONIC_POINTS):
+    """Mean of tanh(x sin t)^2 over a period."""
+    t = (np.arange(points) + 0.5) * 2 * math.pi / points
+    return float(np.mean(np.tanh(x * np.sin(t)) ** 2))
+
+
+def drive_factors(extra_currents, amplitudes, v_lim):
+    """k_drive and k_swing, neither negative, from the extra current at two or more levels.
+
+    amplitudes are the tank's swings at those levels. k_drive multiplies the
+    mean square of the tank voltage, which stands for the input stage's
+    drive, and k_swing the mean square of the follower's limited swing. The
+    first level weighs FIRST_LEVEL_WEIGHT times the others, so it is held
+    where one factor falls to zero.
+    """
+    extra = finite(np.asarray(extra_currents, dtype=float), "the extra supply current")
+    amplitudes = finite(np.asarray(amplitudes, dtype=float), "the tank amplitudes")
+    if extra.shape != amplitudes.shape or extra.size < 2 or np.any(amplitudes <= 0):
+        raise FitError("the current fit needs two or more levels with a positive tank amplitude")
+    drive = amplitudes ** 2 / 2
+    swing = np.array([v_lim ** 2 * mean_square_tanh(value / v_lim) for value in amplitudes])
+
+    # unknowns scaled to milliamps per the first level's mean squares
+    weight = np.ones_like(extra)
+    weight[0] = FIRST_LEVEL_WEIGHT
+    matrix = np.column_stack([drive / drive[0], swing / swing[0]]) * weight[:, None]
+    solution, _ = nnls(matrix, extra * 1e3 * weight)
+    return float(solution[0] / drive[0] / 1e3), float(solution[1] / swing[0] / 1e3)
 
 
 # ---------------------------------------------------------------------------

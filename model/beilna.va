@@ -10,7 +10,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     electrical inp, outp, vdd, vss, ls_rtn, ibias, gain, en;
     electrical gate, tank, source, out_cap;
     electrical input_current, tank_current;
-    electrical chip, bulk, filter, envelope;
+    electrical chip, bulk, filter, drive_envelope, swing_envelope;
     electrical y1, z1, y2, z2, y3, z3, y4, z4;
 
     // =======================================================================
@@ -31,6 +31,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     parameter real tau_f_hg   = 0      from [0:inf);
     parameter real idd_hg     = 0      from [0:inf);
     parameter real k_drive_hg = 0;
+    parameter real k_swing_hg = 0;
     parameter real d_hg       = 0;
     parameter real b0_1_hg = 0, b1_1_hg = 0, b0_2_hg = 0, b1_2_hg = 0;
     parameter real b0_3_hg = 0, b1_3_hg = 0, b0_4_hg = 0, b1_4_hg = 0;
@@ -49,6 +50,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     parameter real tau_f_lg   = 0      from [0:inf);
     parameter real idd_lg     = 0      from [0:inf);
     parameter real k_drive_lg = 0;
+    parameter real k_swing_lg = 0;
     parameter real d_lg       = 0;
     parameter real b0_1_lg = 0, b1_1_lg = 0, b0_2_lg = 0, b1_2_lg = 0;
     parameter real b0_3_lg = 0, b1_3_lg = 0, b0_4_lg = 0, b1_4_lg = 0;
@@ -84,7 +86,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
 
     real w, e, u, path;
     real r_in, l_in, c_in, gm, r_t, l_t, c_t, v_lim, r_out, c_out, tau_f;
-    real idd, k_drive, d, b0_1, b1_1, b0_2, b1_2, b0_3, b1_3, b0_4, b1_4;
+    real idd, k_drive, k_swing, d, b0_1, b1_1, b0_2, b1_2, b0_3, b1_3, b0_4, b1_4, swing;
 
     analog begin
         r_scale = 1e3;
@@ -108,6 +110,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
         tau_f   = w * tau_f_hg   + (1 - w) * tau_f_lg;
         idd     = w * idd_hg     + (1 - w) * idd_lg;
         k_drive = w * k_drive_hg + (1 - w) * k_drive_lg;
+        k_swing = w * k_swing_hg + (1 - w) * k_swing_lg;
         d       = w * d_hg       + (1 - w) * d_lg;
         b0_1    = w * b0_1_hg    + (1 - w) * b0_1_lg;
         b1_1    = w * b1_1_hg    + (1 - w) * b1_1_lg;
@@ -134,6 +137,9 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
         I(tank, vss) <+ V(tank, vss) / r_t + ddt(c_t * V(tank, vss)) + V(tank_current, vss) / r_scale;
         I(tank_current, vss) <+ ddt(l_t * V(tank_current, vss)) / r_scale - V(tank, vss);
 
+        // the follower's swing, limited where the transistors compress
+        swing = v_lim * tanh(V(tank, vss) / v_lim);
+
         // =====================================================================
         // Supply
         // =====================================================================
@@ -146,12 +152,15 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
         I(chip, filter) <+ V(chip, filter) / r_f;
         I(filter, vss) <+ c_f * ddt(V(filter, vss));
 
-        // V(envelope) follows the mean square of the tank voltage
-        I(envelope, vss) <+ V(envelope, vss) + tau_drive * ddt(V(envelope, vss))
-                            - V(tank, vss) * V(tank, vss);
+        // mean squares of the tank's drive and of the follower's limited swing
+        I(drive_envelope, vss) <+ V(drive_envelope, vss) + tau_drive * ddt(V(drive_envelope, vss))
+                                  - V(tank, vss) * V(tank, vss);
+        I(swing_envelope, vss) <+ V(swing_envelope, vss) + tau_drive * ddt(V(swing_envelope, vss))
+                                  - swing * swing;
 
         // supply current, at rest and under drive
-        I(chip, vss) <+ e * (idd + k_drive * V(envelope, vss) + g_dd * (V(chip, vss) - v_chip0));
+        I(chip, vss) <+ e * (idd + k_drive * V(drive_envelope, vss) + k_swing * V(swing_envelope, vss)
+                             + g_dd * (V(chip, vss) - v_chip0));
         I(chip, vss) <+ (1 - e) * i_off;
 
         // supply path to the follower, four sections in normalised time
@@ -171,8 +180,8 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
         // Output
         // =====================================================================
 
-        // follower, limited by a tanh, with the supply path in series
-        V(source, vss) <+ e * (v_lim * tanh(V(tank, vss) / v_lim) + path);
+        // follower, with the supply path in series
+        V(source, vss) <+ e * (swing + path);
 
         // follower resistance and Cout
         I(source, out_cap) <+ V(source, out_cap) / r_out;

@@ -220,8 +220,19 @@ def test_p1db_refuses_a_drive_short_of_it():
         model_fit.input_p1db(LEVELS, np.array([0.0, 0.1, 0.2, 0.5, 0.9]))
 
 
-def test_drive_factor():
-    assert model_fit.drive_factor(0.5e-3, 0.2) == pytest.approx(0.5e-3 / 0.02, rel=1e-12)
+def test_drive_factors():
+    amplitudes = np.array([0.2, 0.8])
+    v_lim = 0.4
+    swing = np.array([v_lim ** 2 * model_fit.mean_square_tanh(x / v_lim) for x in amplitudes])
+    extra = 2e-3 * amplitudes ** 2 / 2 + 5e-3 * swing
+    assert model_fit.drive_factors(extra, amplitudes, v_lim) == pytest.approx((2e-3, 5e-3), rel=1e-9)
+    falling = model_fit.drive_factors([1e-4, 0.5e-4], amplitudes, v_lim)
+    assert min(falling) >= 0
+
+
+def test_mean_square_tanh():
+    assert model_fit.mean_square_tanh(1e-3) == pytest.approx(0.5e-6, rel=1e-5)
+    assert model_fit.mean_square_tanh(1e3) == pytest.approx(1.0, abs=2e-3)
 
 
 # ---------------------------------------------------------------------------
@@ -297,10 +308,16 @@ def test_bench_fit(tmp_path):
         assert values[f"c_out_{mode}"] == pytest.approx(load.c, rel=1e-4)
         assert values[f"idd_{mode}"] == pytest.approx(model_case.REST[mode], rel=1e-6)
 
-        # P1dB is interpolated between drive levels, and the small-signal
-        # level already compresses the tanh by about 0.1 percent
-        assert values[f"v_lim_{mode}"] == pytest.approx(model_case.LIMITS[mode], rel=0.05)
-        assert values[f"k_drive_{mode}"] == pytest.approx(model_case.DRIVES[mode], rel=0.01)
+        # P1dB is interpolated between drive levels, so the limit is near, not
+        # exact, and the current is held at the two levels that it is fitted at
+        v_lim = values[f"v_lim_{mode}"]
+        assert v_lim == pytest.approx(model_case.LIMITS[mode], rel=0.05)
+        levels = model_bench.LEVELS_DBM[mode]
+        for level in (json.loads((tmp_path / "fit.json").read_text())["transistors"][mode]["drive_level_dbm"],
+                      levels[-1]):
+            x = model_case.swing(mode, level)
+            fitted = model_case.current(mode, x, v_lim, values[f"k_drive_{mode}"], values[f"k_swing_{mode}"])
+            assert fitted == pytest.approx(model_case.drive_level(mode, level)[1], rel=2e-3)
 
     card = (tmp_path / "beilna_fit.model").read_text()
     assert card.startswith(".model beilna_fit beilna\n")

@@ -26,7 +26,8 @@ PATH = model_fit.SupplyPath(
     {"hg": 1.4, "lg": 0.33})
 LIMITS = {"hg": 0.45, "lg": 0.42}
 REST = {"hg": 5.856e-3, "lg": 6.151e-3}
-DRIVES = {"hg": 6e-3, "lg": 3e-2}
+DRIVES = {"hg": 1e-3, "lg": 3e-2}
+SWINGS = {"hg": 2e-2, "lg": 0.0}
 GAIN = {"hg": 5.3, "lg": 1.3}
 
 
@@ -80,7 +81,13 @@ def drive_level(mode, power_dbm):
     """Output amplitude and supply current at one level of the stepped drive."""
     x = swing(mode, power_dbm)
     amplitude = GAIN[mode] * model_bench.emf_volts(power_dbm) / 2 * model_fit.compression(x / LIMITS[mode])
-    return amplitude, REST[mode] + DRIVES[mode] * x ** 2 / 2
+    return amplitude, current(mode, x, LIMITS[mode], DRIVES[mode], SWINGS[mode])
+
+
+def current(mode, x, v_lim, k_drive, k_swing):
+    """Supply current of the model for this swing at the tanh."""
+    return (REST[mode] + k_drive * x ** 2 / 2
+            + k_swing * v_lim ** 2 * model_fit.mean_square_tanh(x / v_lim))
 
 
 # ---------------------------------------------------------------------------
