@@ -458,6 +458,7 @@ def final_fit(folder, first, vdd):
     ibias_volts, _, _ = operating_point(folder / "fit_op.dat")
 
     inputs, tanks, outputs, targets, limits, drives, details = {}, {}, {}, {}, {}, {}, {}
+    ratios, dumps = {}, {}
     for mode in MODES:
         _, s11, s21, s22 = sparameters(folder / f"fit_{mode}.s2p")
         _, first_s11, _, _ = sparameters(folder / f"first_{mode}.s2p")
@@ -468,15 +469,18 @@ def final_fit(folder, first, vdd):
         returning = (model_fit.impedance(first_s11)
                      - model_fit.series_impedance(provisional, frequency))
 
-        # The return path carries the tank current too, gm / C times the
-        # input's over j w, S21 holds gm / C alone, and the output impedance
-        # holds the tank, so the three are fitted in turn on the port
-        # impedances that the model will have.
+        # The return path carries M1's current too, its gm / C times the
+        # input's over j w, S21 holds the tank's gm / C alone, and the output
+        # impedance holds the tank, so the three are fitted in turn on the
+        # port impedances that the model will have. M1 is the same in both
+        # modes, and in high gain all of its current reaches the tank, so low
+        # gain takes high gain's ratio and steers the rest to the dump.
         port = model_fit.impedance(s11)
         z_out = model_fit.impedance(s22)
         source, ratio = provisional, 0.0
         for _ in range(FIT_PASSES):
-            feedback = returning * (1 + ratio / (2j * np.pi * frequency))
+            total = ratios.get("hg", ratio)
+            feedback = returning * (1 + total / (2j * np.pi * frequency))
             source = model_fit.series_fit(frequency[wide], port[wide] - feedback[wide])
             z_port = model_fit.series_impedance(source, frequency) + feedback
             tank = model_fit.fit_tank(frequency, s21, z_port, source.c, z_out)
@@ -484,6 +488,8 @@ def final_fit(folder, first, vdd):
             load = model_fit.output_fit(frequency[wide], model_fit.impedance(s22[wide]), tank)
             z_out = model_fit.output_impedance(load, tank, frequency)
         inputs[mode], tanks[mode], outputs[mode] = source, tank, load
+        ratios.setdefault(mode, ratio)
+        dumps[mode] = max(ratios["hg"] * source.c - tank.gm, 0.0)
 
         # supply path, on the model's own on-chip supply
         supply_frequency, output, _, _ = supply_response(folder / f"supply_{mode}.dat")
@@ -526,6 +532,7 @@ def final_fit(folder, first, vdd):
 
     values = card_values(first, inputs, tanks, outputs, path, limits, drives, vdd,
                          ibias_volts / REFERENCE_AMPS)
+    values.update({f"gm_dump_{mode}": dumps[mode] for mode in MODES})
     card = folder / f"{CARD_NAME}.model"
     card.write_text(model_fit.model_card(values, CARD_NAME))
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "parameters": values, "transistors": details}

@@ -22,6 +22,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     parameter real l_in_hg    = 1e-9   from [0:inf);
     parameter real c_in_hg    = 1e-12  from (0:inf);
     parameter real gm_hg      = 0      from [0:inf);
+    parameter real gm_dump_hg = 0      from [0:inf);
     parameter real r_t_hg     = 300    from (0:inf);
     parameter real l_t_hg     = 5e-9   from (0:inf);
     parameter real c_t_hg     = 1.1e-12 from (0:inf);
@@ -41,6 +42,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     parameter real l_in_lg    = 1e-9   from [0:inf);
     parameter real c_in_lg    = 1e-12  from (0:inf);
     parameter real gm_lg      = 0      from [0:inf);
+    parameter real gm_dump_lg = 0      from [0:inf);
     parameter real r_t_lg     = 300    from (0:inf);
     parameter real l_t_lg     = 5e-9   from (0:inf);
     parameter real c_t_lg     = 1.1e-12 from (0:inf);
@@ -85,7 +87,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     real r_scale;
 
     real w, e, u, path;
-    real r_in, l_in, c_in, gm, r_t, l_t, c_t, v_lim, r_out, c_out, tau_f;
+    real r_in, l_in, c_in, gm, gm_dump, r_t, l_t, c_t, v_lim, r_out, c_out, tau_f;
     real idd, k_drive, k_swing, d, b0_1, b1_1, b0_2, b1_2, b0_3, b1_3, b0_4, b1_4, swing;
 
     analog begin
@@ -101,6 +103,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
         l_in    = w * l_in_hg    + (1 - w) * l_in_lg;
         c_in    = 1 / (w / c_in_hg + (1 - w) / c_in_lg);
         gm      = w * gm_hg      + (1 - w) * gm_lg;
+        gm_dump = w * gm_dump_hg + (1 - w) * gm_dump_lg;
         r_t     = w * r_t_hg     + (1 - w) * r_t_lg;
         l_t     = w * l_t_hg     + (1 - w) * l_t_lg;
         c_t     = w * c_t_hg     + (1 - w) * c_t_lg;
@@ -134,6 +137,9 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
         // transconductance into the parallel R L C drain tank, its current
         // returning through LS_RTN as M1's does
         I(tank, ls_rtn) <+ e * gm * V(gate, ls_rtn);
+
+        // the steered share, drawn from the dump's decap on VSS
+        I(vss, ls_rtn) <+ e * gm_dump * V(gate, ls_rtn);
         I(tank, vss) <+ V(tank, vss) / r_t + ddt(c_t * V(tank, vss)) + V(tank_current, vss) / r_scale;
         I(tank_current, vss) <+ ddt(l_t * V(tank_current, vss)) / r_scale - V(tank, vss);
 

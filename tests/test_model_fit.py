@@ -307,6 +307,8 @@ def test_bench_fit(tmp_path):
         assert values[f"tau_f_{mode}"] == pytest.approx(load.tau, rel=1e-4)
         assert values[f"c_out_{mode}"] == pytest.approx(load.c, rel=1e-4)
         assert values[f"idd_{mode}"] == pytest.approx(model_case.REST[mode], rel=1e-6)
+        dump = model_case.TANKS["hg"].gm / model_case.INPUTS["hg"].c * source.c - tank.gm
+        assert values[f"gm_dump_{mode}"] == pytest.approx(dump, rel=1e-4, abs=1e-9)
 
         # P1dB is interpolated between drive levels, so the limit is near, not
         # exact, and the current is held at the two levels that it is fitted at

@@ -40,9 +40,9 @@ def returning(frequency):
 
 
 def port(mode, frequency):
-    source, tank = INPUTS[mode], TANKS[mode]
-    ratio = tank.gm / source.c
-    return (model_fit.series_impedance(source, frequency)
+    """Port impedance at the pad, M1's whole current (high gain's gm / C) on the return."""
+    ratio = TANKS["hg"].gm / INPUTS["hg"].c
+    return (model_fit.series_impedance(INPUTS[mode], frequency)
             + returning(frequency) * (1 + ratio / (2j * np.pi * frequency)))
 
 
