@@ -40,7 +40,6 @@ PORTS = ("RFIN_PAD", "RFOUT", "VDD", "VSS", "LS_RTN", "IBIAS", "GAIN_HI")
 SWEEP_LOW, SWEEP_HIGH, SWEEP_POINTS = 1e9, 4e9, 301
 WIDE_LOW, WIDE_HIGH = 1.5e9, 3e9
 
-
 # passes of the input, tank and output fits, which share the tank
 FIT_PASSES = 4
 
@@ -199,7 +198,10 @@ def xdut(ports):
 
 
 def fixture_head(title, includes, ports):
-    """Title, the given includes and the macro's fixture with Xdut."""
+    """Title, the given includes and the macro's fixture with Xdut.
+
+    en and en_rise set the package's EN source once it has one.
+    """
     lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
 {lines}

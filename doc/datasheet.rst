@@ -231,8 +231,9 @@ the Magic extraction (capacitance only) of the drawn macro, beilna_macro, in
 the package of section 2.1, with the three inductors from their netlist and,
 in the transient rows, beilna_ctrl on the kit's standard-cell subcircuits.
 follower_step and core_area are taken on the extracted core alone. "model"
-is the Verilog-A model fitted at that corner, "RTL, Icarus" the logic
-simulation and "routed, OpenROAD" the stock flow's routed block. The
+is the Verilog-A model fitted at that corner, against the extracted macro
+of the same run, "RTL, Icarus" the logic simulation and "routed, OpenROAD"
+the stock flow's routed block. The
 mismatch rows give the least and greatest of 30 fixed-seed samples and their
 sigma. signoff prints the macro's rows as "met on the schematic" because the
 inductors stay lumped and schematic, since the kit has no inductor model.
@@ -398,22 +399,63 @@ margins are listed below, and every figure is in doc/notes/09-crossings.rst.
 8. Behavioural model
 ====================
 
-model/beilna.va is a unilateral Verilog-A two-port, compiled by OpenVAF. In
-each gain mode it has an input impedance (a resistance with a series L or C),
-a source a v_lim tanh(v_in / v_lim) + k_s (V_DD - V_DD0) and an output
-impedance of the same form, and it draws the macro's supply current. GAIN_HI
-selects the parameter set. The model bench fits the parameters at each
-corner from block runs on the extracted macro in its package: an .sp at 2.14 GHz in each mode
-gives Z_in, Z_out and a, an .ac from the supply source gives k_s, and a
--20 dBm tone gives v_lim from the compression it causes. The model is then
-simulated in the same fixture. Its S21 at 2.14 GHz matches the transistors'
-within 1e-4 dB by construction, so the bench also holds its S21 across the
-band to the transistors' (rows model_band and model_band_lg, note 13).
+model/beilna.va is a Verilog-A model of beilna, compiled by OpenVAF, built
+from the circuit's own parts: the PCSNIM input as a series R, L and C to
+LS_RTN, a transconductance from the voltage across that C into a parallel
+RLC drain tank, the follower as a tanh of the tank voltage behind its
+resistance and Cout, the VDD pin as Rs with the damped decap, a fitted path
+from the on-chip supply to the follower, and a supply current for each mode
+that rises with drive. GAIN_HI selects the mode's parameters, and EN low
+removes the gain and draws a fixed 50 nA until the IBIAS switch is built
+and measured. model/beilna_model.spice gives it beilna's pins in the same
+order, with EN as the 8th. doc/notes/30-model-structure.rst gives its
+equations and fit.
 
-The parameters fitted at tt are listed below, from the model bench of the
-run of section 4 (``.ci/run`` on a clean clone of commit 0040fdd, fitted on
-the extracted macro in its package). The output's series capacitance is
-fitted as 1 F, which stands for none.
+The model bench (``signoff sim signoff/beilna.toml model``) fits the model
+at each corner from block runs on the extracted macro in its package: an
+.sp from 1 to 4 GHz in each mode, the supply source's .ac to the output and
+the VDD pin's current from 10 MHz to 10 GHz, and a 2.14 GHz tone from the
+board's 50 ohm stepped from -40 dBm up past compression. It then runs the
+same decks on the model and prints the rows of the model against the
+transistors of that run, listed below. They were met at every corner in
+the model bench runs at commit 2cff29e, whose figures are in note 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - row, in each mode
+     - limit
+     - worst of the four corners
+   * - S21 at 2.14 GHz, model less transistors (model_s21, model_s21_lg)
+     - at most 1 dB
+     - 0.29 dB, low gain, ff_cold
+   * - S21 over 2.11-2.17 GHz, largest difference (model_band, model_band_lg)
+     - at most 1 dB
+     - 0.34 dB, low gain, ff_cold
+   * - S21 over 1.5-3 GHz, TX band included, largest difference (model_wide_s21, model_wide_s21_lg)
+     - at most 1 dB
+     - 0.43 dB, low gain, ff_cold
+   * - S11 over 2.11-2.17 GHz, largest complex difference (model_s11, model_s11_lg)
+     - at most 0.1
+     - 0.031, high gain, tt
+   * - S22 over 2.11-2.17 GHz, largest complex difference (model_s22, model_s22_lg)
+     - at most 0.1
+     - 0.038, high gain, ss_hot
+   * - supply source to output, 10 MHz-10 GHz, largest difference (model_supply, model_supply_lg)
+     - at most 3 dB
+     - 0.48 dB, high gain, tt
+   * - input P1dB, available power, difference (model_p1db, model_p1db_lg)
+     - at most 1 dB
+     - 0.18 dB, low gain, ss_hot
+   * - supply current at rest, difference (model_idd, model_idd_lg)
+     - at most 5 %
+     - 0.08 %, low gain, ss_hot
+   * - supply current at the level nearest 1 dB of compression, difference (model_idd_drive, model_idd_drive_lg)
+     - at most 5 %
+     - 1.60 %, low gain, ff_cold
+
+The parameters fitted at tt in that run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -421,51 +463,55 @@ fitted as 1 F, which stands for none.
    * - parameter
      - high gain
      - low gain
-   * - input, R and series element
-     - 46.0 ohm, 4.09 pF
-     - 50.9 ohm, 3.32 pF
-   * - a
-     - 8.80
-     - 2.04
+   * - input: r_in, l_in, c_in
+     - 24.5 ohm, 2.30 nH, 1.155 pF
+     - 28.3 ohm, 2.04 nH, 1.160 pF
+   * - gm
+     - 23.64 mS
+     - 6.78 mS
+   * - tank: r_t, c_t (l_t 5 nH), centre
+     - 291 ohm, 1.040 pF, 2.207 GHz
+     - 265 ohm, 1.027 pF, 2.221 GHz
    * - v_lim
-     - 54.9 mV
-     - 200 mV
-   * - output, R and series element
-     - 37.8 ohm, 0.175 nH
-     - 38.0 ohm, 0.137 nH
-   * - k_s
-     - 0.719
-     - 0.154
-   * - compression of the transistors at -20 dBm
-     - 0.69 dB
-     - 0.06 dB
+     - 450 mV
+     - 425 mV
+   * - output: r_out, c_out, tau_f
+     - 38.3 ohm, 8.60 pF, 2.56 ps
+     - 38.4 ohm, 8.85 pF, 2.60 ps
+   * - idd
+     - 5.856 mA
+     - 6.151 mA
+   * - k_drive, k_swing
+     - 0.00 mA/V2, 8.61 mA/V2
+     - 11.49 mA/V2, 21.71 mA/V2
 
-k_s is referred to the supply across the decap on the die. In the package
-it grew from 0.009 to about 0.7 in high gain, because the output now also carries
-the die's ground bounce, for which the model has no other path.
+The VDD pin's network is shared by the modes. At tt it is r_s = 3.06 ohm,
+c_hf = 24.2 pF, r_d = 138 ohm with c_bulk = 36.0 pF, and r_f = 2.41 ohm
+with c_f = 72.7 pF, with g_dd = 2.97 mS. These values reproduce the pin's
+impedance within 0.18 dB from 10 MHz to 10 GHz, but they are not the drawn
+elements, which the transistors' own capacitance and the dump section join
+at the pin.
 
-The two sweeps below ran on the model alone with the tt card fitted before
-the package was added, with the die's VSS on an ideal ground (``make
-model-sweeps``, model/sweep.py), and are records, not sign-off rows. In the
-package the model's own tone transient stops with "timestep too small" in
-some runs of the sweep, so the sweeps were not rerun with the card above
-(doc/notes/19-model-sweep-package.rst).
+The plots below come from the same model bench run at tt, and show the
+model (dashed) against the extracted macro in its package (solid), drawn
+by model/sweep.py from that run folder, the two steps of ``make
+model-sweeps``. S21 and S11 are taken at the die's pads.
 
-In the compression sweep the available input power goes from -40 to 0 dBm at
-2.14 GHz. The input 1 dB compression point is -19.0 dBm in high gain and
--7.1 dBm in low gain. The low-gain figure extrapolates a compression of
-0.06 dB and is the less certain of the two.
-
-.. image:: plots/model_compression.png
+.. image:: plots/model_sparam.png
    :width: 480
 
-In the supply-ripple sweep a tone of 1 to 100 mV at 2.14 GHz is applied at
-the supply source with RFIN quiet. The output rises in proportion, 45.6 dB
-below the tone in high gain and 44.5 dB in low gain, which matched the
-transistors' supply rejection at tt with an ideal ground (44.5 dB). In the
-package the transistors give 19.4 dB at tt (the run of section 4).
+The supply source's tone reaches the output through the die's ground
+bounce and vdd_rf, which peak near the tank's centre in high gain and
+cancel near 2 GHz in low gain.
 
 .. image:: plots/model_supply.png
+   :width: 480
+
+Under drive the model's tanh compresses more softly than the transistors,
+and its supply current follows them at the level nearest 1 dB of
+compression and at the top level, where it was fitted.
+
+.. image:: plots/model_drive.png
    :width: 480
 
 9. Power

@@ -25,7 +25,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     parameter real gm_dump_hg = 0      from [0:inf);
     parameter real r_t_hg     = 300    from (0:inf);
     parameter real l_t_hg     = 5e-9   from (0:inf);
-    parameter real c_t_hg     = 1.1e-12 from (0:inf);
+    parameter real c_t_hg     = 1e-12  from (0:inf);
     parameter real v_lim_hg   = 1      from (0:inf);
     parameter real r_out_hg   = 50     from (0:inf);
     parameter real c_out_hg   = 10e-12 from (0:inf);
@@ -45,7 +45,7 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
     parameter real gm_dump_lg = 0      from [0:inf);
     parameter real r_t_lg     = 300    from (0:inf);
     parameter real l_t_lg     = 5e-9   from (0:inf);
-    parameter real c_t_lg     = 1.1e-12 from (0:inf);
+    parameter real c_t_lg     = 1e-12  from (0:inf);
     parameter real v_lim_lg   = 1      from (0:inf);
     parameter real r_out_lg   = 50     from (0:inf);
     parameter real c_out_lg   = 10e-12 from (0:inf);
@@ -134,12 +134,14 @@ module beilna(inp, outp, vdd, vss, ls_rtn, ibias, gain, en);
                                  - V(inp, gate);
         I(gate, ls_rtn) <+ ddt(c_in * V(gate, ls_rtn));
 
-        // transconductance into the parallel R L C drain tank, its current
-        // returning through LS_RTN as M1's does
+        // transconductance into the drain tank, its current returning
+        // through LS_RTN as M1's does
         I(tank, ls_rtn) <+ e * gm * V(gate, ls_rtn);
 
         // the steered share, drawn from the dump's decap on VSS
         I(vss, ls_rtn) <+ e * gm_dump * V(gate, ls_rtn);
+
+        // drain tank, parallel R L C
         I(tank, vss) <+ V(tank, vss) / r_t + ddt(c_t * V(tank, vss)) + V(tank_current, vss) / r_scale;
         I(tank_current, vss) <+ ddt(l_t * V(tank_current, vss)) / r_scale - V(tank, vss);
 

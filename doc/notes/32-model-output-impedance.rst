@@ -17,16 +17,17 @@ Cause
   whose gate sees an impedance Z_g has an output impedance near
   1/gm + j w (Cgs/gm) Z_g, and Z_g is the tank through Cc1. Below the tank's
   centre the term lowers the resistance, above it raises it, and at the
-  centre it adds reactance, which is the shape seen at every corner, with
-  the centre moving from 2.05 GHz at ss_hot to 2.2 GHz at ff_cold.
+  centre it adds reactance, which is the shape seen at every corner, where
+  only the tank's centre moves.
 
 Fix
   The model's output is r_out with Cout in series, and the output current
   also draws tau_f d(I_out)/dt from the tank node, which adds
   j w tau_f Z_tank to the output impedance. r_out, Cout and tau_f come from
   one linear least-squares solve over 1.5 to 3 GHz with the fitted tank.
-  tau_f comes out at 2.5 to 2.8 ps at every corner and Cout at 8.5 to
-  9.5 pF, near the drawn 10 pF. S22 then lies within 0.04 of the
-  transistors over the band at every corner (row model_s22, at most 0.1).
+  tau_f comes out at 2.4 to 2.9 ps and Cout at 8.0 to 10.2 pF, near the
+  drawn 10 pF, at the four corners. S22 then lies within 0.038 of the
+  transistors over the band at every corner (rows model_s22 and
+  model_s22_lg, at most 0.1).
   The term sits behind the tanh and does not reach the input, so the model
   stays unilateral.
