@@ -69,12 +69,12 @@ M1's current returns through LS_RTN, so it flows through the LS_RTN wire
 and degenerates the input there, as in the transistors. With the tank
 current returned to VSS instead, the model matched S11 and S21 at the die's
 pads, but its transient gain from the board's 50 ohm source sat about
-0.4 dB under the transistors' in high gain at tt, because the degeneration of the
-VSS wires was then in r_in for that drive too. With the tank's share alone
-on LS_RTN, the low-gain gain from the board sat 0.39 dB under the
-transistors' at tt, and with the dump's share added it sits 0.21 dB under. The output current's pull on the tank
-is the subject of note 32, and the form of every reactive term is the
-subject of note 31.
+0.4 dB under the transistors' in high gain at tt, because the degeneration
+of the VSS wires was then in r_in for that drive too. With the tank's share
+alone on LS_RTN, the low-gain gain from the board sat 0.39 dB under the
+transistors' at tt, and with the dump's share added it sits 0.21 dB under.
+The output current's pull on the tank is the subject of note 32, and the
+form of every reactive term is the subject of note 31.
 
 2. Fit
 ------
@@ -144,8 +144,8 @@ The parameters come from those runs in the order below.
 -----------
 
 The attempts at rows that the model missed while it was built are listed
-below. Each was run with ``signoff sim signoff/beilna.toml model --corner
-CORNER`` on the extracted macro.
+below. Each was fitted from the extracted macro's block runs of ``signoff
+sim signoff/beilna.toml model --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
