@@ -238,6 +238,15 @@ let supply_amps = -i(Vsupply)
 let pad = v(VDD) - v(VSS)
 wrdata {prefix}_op.dat v(IBIAS) supply_amps pad
 
+* EN low, the reference still driven
+alterparam en=0
+reset
+op
+let off_amps = -i(Vsupply)
+wrdata {prefix}_off.dat off_amps
+alterparam en=1
+reset
+
 {analyses}
 .endc
 
@@ -346,6 +355,17 @@ def operating_point(path):
     return ibias_volts, supply_amps, pad_volts
 
 
+def off_current(path):
+    """VDD pin current of the operating point with EN low."""
+    rows = model_fit.read_table(path, 2)
+    if len(rows) != 1:
+        raise model_fit.FitError(f"{path}: holds {len(rows)} rows, an operating point has one")
+    amps = rows[0, 1]
+    if not 0 <= amps < 1e-3:
+        raise model_fit.FitError(f"{path}: the off current is {amps:g} A")
+    return amps
+
+
 def supply_response(path):
     """Frequency, output, VDD pad voltage and pin current of a supply run."""
     frequency, (output, pad, pad_amps) = model_fit.read_vectors(path, 3)
@@ -403,7 +423,7 @@ def first_fit(folder):
         fitted = model_fit.supply_impedance(supply, conductances[mode], supply_frequency)
         note(f"{mode}: VDD pin within {worst_db(fitted, impedances[mode]):.2f} dB of the transistors")
     return {"supply": supply, "conductances": conductances, "inputs": inputs, "rest": rest,
-            "pad_volts": pad_volts}
+            "pad_volts": pad_volts, "off": off_current(folder / "fit_off.dat")}
 
 
 def card_values(first, inputs=None, tanks=None, outputs=None, path=None, limits=None, drives=None,
@@ -440,7 +460,7 @@ def card_values(first, inputs=None, tanks=None, outputs=None, path=None, limits=
     values.update(supply._asdict())
     values["g_dd"] = (first["conductances"]["hg"] + first["conductances"]["lg"]) / 2
     values["v_chip0"] = first["pad_volts"] - first["rest"]["hg"] * supply.r_s
-    values.update(vdd0=vdd, r_bias=r_bias)
+    values.update(vdd0=vdd, r_bias=r_bias, i_off=first["off"])
     return {key: float(value) for key, value in values.items()}
 
 
@@ -575,6 +595,9 @@ def rows(folder, details):
         note(f"{mode}: input P1dB {details[mode]['p1db_dbm']:.2f} dBm, model {model_p1db:.2f} dBm; "
              f"supply current at {drive.levels[level]:g} dBm {drive.currents[level] * 1e3:.3f} mA, "
              f"model {model_drive.currents[level] * 1e3:.3f} mA")
+
+    off, model_off = off_current(folder / "fit_off.dat"), off_current(folder / "model_off.dat")
+    own += [("idd_off_ref_na", off * 1e9), ("idd_off_na", model_off * 1e9)]
 
     hg, lg = figures["hg"], figures["lg"]
     return [
