@@ -243,7 +243,8 @@ alterparam en=0
 reset
 op
 let off_amps = -i(Vsupply)
-wrdata {prefix}_off.dat off_amps
+let off_ibias = v(IBIAS) - v(VSS)
+wrdata {prefix}_off.dat off_amps off_ibias
 alterparam en=1
 reset
 
@@ -355,15 +356,17 @@ def operating_point(path):
     return ibias_volts, supply_amps, pad_volts
 
 
-def off_current(path):
-    """VDD pin current of the operating point with EN low."""
-    rows = model_fit.read_table(path, 2)
+def off_state(path):
+    """VDD pin current and IBIAS's resistance to VSS at the operating point with EN low."""
+    rows = model_fit.read_table(path, 4)
     if len(rows) != 1:
         raise model_fit.FitError(f"{path}: holds {len(rows)} rows, an operating point has one")
-    amps = rows[0, 1]
+    amps, ibias_volts = rows[0, 1], rows[0, 3]
     if not 0 <= amps < 1e-3:
         raise model_fit.FitError(f"{path}: the off current is {amps:g} A")
-    return amps
+    if not 0 < ibias_volts < 0.1:
+        raise model_fit.FitError(f"{path}: V(IBIAS) is {ibias_volts:g} V with EN low")
+    return amps, ibias_volts / REFERENCE_AMPS
 
 
 def supply_response(path):
@@ -423,7 +426,7 @@ def first_fit(folder):
         fitted = model_fit.supply_impedance(supply, conductances[mode], supply_frequency)
         note(f"{mode}: VDD pin within {worst_db(fitted, impedances[mode]):.2f} dB of the transistors")
     return {"supply": supply, "conductances": conductances, "inputs": inputs, "rest": rest,
-            "pad_volts": pad_volts, "off": off_current(folder / "fit_off.dat")}
+            "pad_volts": pad_volts, "off": off_state(folder / "fit_off.dat")}
 
 
 def card_values(first, inputs=None, tanks=None, outputs=None, path=None, limits=None, drives=None,
@@ -460,7 +463,7 @@ def card_values(first, inputs=None, tanks=None, outputs=None, path=None, limits=
     values.update(supply._asdict())
     values["g_dd"] = (first["conductances"]["hg"] + first["conductances"]["lg"]) / 2
     values["v_chip0"] = first["pad_volts"] - first["rest"]["hg"] * supply.r_s
-    values.update(vdd0=vdd, r_bias=r_bias, i_off=first["off"])
+    values.update(vdd0=vdd, r_bias=r_bias, i_off=first["off"][0], r_switch=first["off"][1])
     return {key: float(value) for key, value in values.items()}
 
 
@@ -596,7 +599,7 @@ def rows(folder, details):
              f"supply current at {drive.levels[level]:g} dBm {drive.currents[level] * 1e3:.3f} mA, "
              f"model {model_drive.currents[level] * 1e3:.3f} mA")
 
-    off, model_off = off_current(folder / "fit_off.dat"), off_current(folder / "model_off.dat")
+    (off, _), (model_off, _) = off_state(folder / "fit_off.dat"), off_state(folder / "model_off.dat")
     own += [("idd_off_ref_na", off * 1e9), ("idd_off_na", model_off * 1e9)]
 
     hg, lg = figures["hg"], figures["lg"]

@@ -419,4 +419,4 @@ def test_model_off_state(tmp_path):
     assert figures["gain_on"] > 1
     assert figures["gain_off"] < 1e-9
     assert figures["supply_on"] == pytest.approx(5.9e-3, rel=1e-3)
-    assert figures["supply_off"] == pytest.approx(50e-9, rel=1e-6)
+    assert figures["supply_off"] == pytest.approx(12e-9, rel=1e-6)

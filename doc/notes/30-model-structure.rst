@@ -58,12 +58,12 @@ the PCSNIM input, a transconductance into the drain tank, and the follower.
 GAIN_HI and EN each set a weight from a tanh of the pin's voltage against
 vdd0 / 2. GAIN_HI blends the two parameter sets, the series capacitors by
 their elastance. With EN low the gain, the supply path and the supply
-current go to zero and the VDD pin draws i_off (50 nA), a placeholder near
-the transistors' leakage until the IBIAS switch is built and measured. EN
-is the 8th pin of model/beilna_model.spice. Until the macro and its package
-carry EN, the bench ties the model's EN to the VDD pad (model_ports in the
-bench), and tests/cases/model_off.spice checks the off state on the model
-alone: no gain and 50 nA.
+current go to zero, the VDD pin draws i_off, and IBIAS sees r_switch to
+VSS. The bench takes both from an operating point of the transistors with
+EN low and the reference driven (11.2 nA and 62.6 ohm at tt), and prints
+the off current of the transistors and of the model. EN is the 8th pin of
+model/beilna_model.spice, and tests/cases/model_off.spice checks the off
+state on the model alone: no gain and the card's i_off.
 
 M1's current returns through LS_RTN, so it flows through the LS_RTN wire
 and degenerates the input there, as in the transistors. With the tank

@@ -12,6 +12,7 @@ RETURN_HENRIES = 1.17e-9
 PAD_VOLTS = 1.197
 IBIAS_VOLTS = 0.6468
 OFF_AMPS = 12e-9
+OFF_IBIAS_VOLTS = 0.0125
 WIRE_HENRIES = 1e-9
 WIRE_OHMS = 0.5
 
@@ -136,7 +137,7 @@ def write_folder(folder, flat_mode=None):
                                     3 * model_bench.SUPPLY_PER_DECADE + 1)
     (folder / "fit_op.dat").write_text(
         f" 0 {IBIAS_VOLTS:.8e} 0 {REST['hg']:.8e} 0 {PAD_VOLTS:.8e}\n")
-    (folder / "fit_off.dat").write_text(f" 0 {OFF_AMPS:.8e}\n")
+    (folder / "fit_off.dat").write_text(f" 0 {OFF_AMPS:.8e} 0 {OFF_IBIAS_VOLTS:.8e}\n")
 
     for mode in model_fit.MODES:
         z_port, z_out = port(mode, frequency), output(mode, frequency)

@@ -4,7 +4,7 @@ beilna model: gain and supply current with EN high and low
 * ---------------------------------------------------------------------------
 * The including test loads build/model/beilna.osdi from its .spiceinit.
 
-.model beilna_fit beilna gm_hg=20m gm_lg=5m idd_hg=5.9m idd_lg=6.2m v_chip0=1.2
+.model beilna_fit beilna gm_hg=20m gm_lg=5m idd_hg=5.9m idd_lg=6.2m v_chip0=1.2 i_off=12n
 .include ../../model/beilna_model.spice
 
 .param en=1
