@@ -5,13 +5,19 @@ beilna tran: -40 dBm tone with the gain change passing through beilna_ctrl
 * The EMF is 6.325 mV, so 3.162 mV reaches a matched input (-40 dBm in 50
 * ohm). Gain is 2 Vout/Vemf, as S21, from the peak-to-peak in each window.
 *
-* RST_N is held low through the operating point and released at 5 ns. The
-* logic takes up to three clock periods (49 ns) and the M2b gate filter
-* about 25 ns, so each window opens more than 3 T + 30 ns after its event:
-* the low-gain window after the reset release, the high-gain window after
-* GAIN_HI rises at 95 ns.
+* RST_N is held low through the operating point, with the macro off, and
+* released at 1 ns, before the first clock edge at 2 ns. The synchronised EN
+* then reaches beilna on the fifth edge (67 ns), and the wakeup bench's
+* slowest corner (ss_cold, 158 ns) has it awake by 226 ns, so the low-gain
+* window opens at 250 ns. GAIN_HI rises at 220 ns, between the edges at 213.6
+* and 229.9 ns, and the logic passes it on the third edge after that, at
+* 262.4 ns, after the window closes. The M2b gate filter settles in about
+* 25 ns, and the high-gain window opens 80 ns after GAIN_HI rose.
+*
+* The step is held to 7 ps, 67 points a period. Gear's damping then takes
+* 0.04 dB off the gain at ss_cold, against 0.13 dB at 10 ps.
 
-.param gain_hi=0 gain_flip=95n en=1 en_rise=1
+.param gain_hi=0 gain_flip=220n en=1 en_rise=1
 .param emf=6.325m
 .param period=16.276n
 .include netlists/beilna_top.spice
@@ -33,16 +39,16 @@ Xwire_vssd   0        VSSD bond_wire
 Vclock   clock_src 0       dc 0 pulse(0 {vddd} 2n 100p 100p {period/2-100p} {period})
 Rclock   clock_src clock_board 100
 Xwire_clk    clock_board CLK bond_wire
-Vreset   reset_src 0       dc 0 pwl(0 0 5n 0 5.1n {vddd})
+Vreset   reset_src 0       dc 0 pwl(0 0 1n 0 1.1n {vddd})
 Rreset   reset_src reset_board 100
 Xwire_rst    reset_board RST_N bond_wire
 
 .control
-tran 5p 185n 0 5p
-meas tran emf_pp pp v(emf) from=175n to=185n
+tran 7p 310n 0 7p
+meas tran emf_pp pp v(emf) from=300n to=310n
 let output = v(RFOUT) - v(VSS)
-meas tran lg_pp pp output from=84n to=94n
-meas tran hg_pp pp output from=175n to=185n
+meas tran lg_pp pp output from=250n to=260n
+meas tran hg_pp pp output from=300n to=310n
 let gain_hg_db = db(hg_pp/emf_pp*2)
 let gain_lg_db = db(lg_pp/emf_pp*2)
 let step_db = gain_hg_db - gain_lg_db

@@ -54,8 +54,9 @@ datasheet is taken in the package of section 2.1.
 2. Ports
 ========
 
-The ports of beilna_top, the macro with its gain logic, are listed below.
-beilna, the analog macro alone, has the first seven.
+The ports of beilna_top, the macro with its gain and enable logic, are
+listed below. beilna, the analog macro alone, has the first eight, and its
+GAIN_HI and EN act directly.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +90,10 @@ beilna, the analog macro alone, has the first seven.
      - input
      - CMOS, asynchronous
      - 1 selects high gain, 0 low gain
+   * - EN
+     - input
+     - CMOS, asynchronous
+     - 1 turns the analog macro on, 0 off (section 9.1)
    * - VDDD, VSSD
      - supply
      - 1.14 to 1.26 V
@@ -100,10 +105,10 @@ beilna, the analog macro alone, has the first seven.
    * - RST_N
      - input
      - CMOS, VDDD levels
-     - reset, active low, forces low gain
+     - reset, active low, forces low gain and the macro off
 
-GAIN_HI drives gates alone, so the chip must keep its wire to that pin short
-or give it an antenna diode.
+GAIN_HI and EN drive gates alone, so the chip must keep its wires to those
+pins short or give them an antenna diode.
 
 2.1 Package
 -----------
@@ -406,8 +411,8 @@ RLC drain tank, the follower as a tanh of the tank voltage behind its
 resistance and Cout, the VDD pin as Rs with the damped decap, a fitted path
 from the on-chip supply to the follower, and a supply current for each mode
 that rises with drive. GAIN_HI selects the mode's parameters, and EN low
-removes the gain and draws a fixed 50 nA until the IBIAS switch is built
-and measured. model/beilna_model.spice gives it beilna's pins in the same
+removes the gain and draws the off current that the transistors draw with
+EN low at the same corner (11.2 nA at tt). model/beilna_model.spice gives it beilna's pins in the same
 order, with EN as the 8th. doc/notes/30-model-structure.rst gives its
 equations and fit.
 
@@ -523,6 +528,64 @@ follower takes 25.8 %. Rs and Rf drop 38 mV together at ss_cold (``make
 margins`` on the schematic), and are sized to drop under 50 mV at 7.5 mA.
 The power row is held at tt alone. beilna_ctrl's VDDD current was not
 simulated.
+
+9.1 Power-down
+--------------
+
+EN low turns the whole analog macro off. An inverter on vdd_chip then
+drives Msw, an NMOS of two 5 um fingers from IBIAS to VSS, and two small
+clamps that hold vcasc and ib1 at VSS. M1 loses its gate bias through Rg,
+M4 stops feeding the PMOS mirror, and the follower and the cascode
+reference lose their currents with it. The transceiver's 200 uA reference
+may keep running: it then returns to VSS through Msw, which holds IBIAS
+near 15 mV, and it is not part of the VDD current below. No switch sits in
+a stack or on an RF node. In beilna_top, EN passes through beilna_ctrl and
+is low while RST_N is low (section 5).
+
+The off current and the wake-up are taken by the wakeup bench on the
+extracted macro in its package, with IBIAS driven and no RF tone, from an
+operating point with EN low. The wake-up runs from EN crossing half the
+supply at beilna's pin until the supply current stays within 2 percent and
+node a within 5 mV of their final values. The figures below come from
+``signoff sim signoff/beilna.toml wakeup --corner CORNER`` at commit
+0fd549c (doc/notes/27-power-down.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD current, EN low
+     - V(IBIAS), EN low
+     - Msw on-resistance
+     - wake-up
+   * - tt
+     - 0.011 uA
+     - 12.5 mV
+     - 62.7 ohm
+     - 148.7 ns
+   * - ss_cold
+     - 0.0002 uA
+     - 13.3 mV
+     - 66.3 ohm
+     - 208.8 ns
+   * - ss_hot
+     - 0.022 uA
+     - 15.9 mV
+     - 79.5 ohm
+     - 173.8 ns
+   * - ff_cold
+     - 0.0098 uA
+     - 10.9 mV
+     - 54.6 ohm
+     - 119.1 ns
+
+The own rows off_current (at most 1 uA) and wakeup (at most 1000 ns) hold
+these at every corner. At the hot crossings outside the sign-off corners
+the off current is set by subthreshold leakage, and reaches 0.61 uA at ff,
+85 C and 1.14 V on the schematic. The wake-up is set by Rg charging Cin,
+Cex and M1's gate (doc/notes/28-slow-wake-up.rst). With EN high every row
+of section 4 holds, and the planted fault that leaves Msw out of the drawn
+core is caught by the off-current row (section 11).
 
 10. Layout
 ==========

@@ -44,7 +44,7 @@ MIRROR_ROWS = (
 
 # name      kind     width  length
 RESISTORS = {
-    "Rg":  ("rhigh", 1.0, 1.1),
+    "Rg":  ("rhigh", 1.5, 1.1),
     "Rb2": ("rhigh", 0.5, 3.7),
     "Rb1": ("rppd",  0.5, 4.6),
     "RL":  ("rppd",  4.0, 1.42),

@@ -9,8 +9,8 @@
 XM1    cas   gate  src  vss  sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u
 * PCSNIM: C_T = Cgs + Cex near 1.15 pF tunes with Lg + Ls less Cin's reactance (4.85 nH) at 2.14 GHz
 XCex   gate  src  cap_cmim w=26u l=26u
-* gate feed, near 2 kohm: 40 times the source (0.07 dB of NF), and Rg (Cin + Cex) near 25 ns for the wake-up
-XRg    bias  gate vss  rhigh w=1u l=1.1u
+* gate feed, near 1.3 kohm: 26 times the source (0.13 dB of NF), and Rg (Cin + Cex) near 15 ns for the wake-up
+XRg    bias  gate vss  rhigh w=1.5u l=1.1u
 
 * steering pair, one unit of M2a to three of M2b
 * 72 um keeps Vgs low enough at 4 mA that M1 has 0.1 V over its Vdsat at ss_cold

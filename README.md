@@ -154,8 +154,8 @@ that everything that failed stands in signoff/pending.
 ## 3. Ports
 
 The ports of beilna_top are listed below. The analog macro beilna has the first eight, with
-GAIN_HI driving gain_drv directly, and every small-signal bench uses it. beilna_top ties beilna's
-EN to VDDD.
+GAIN_HI and EN acting directly, and every small-signal bench uses it. In beilna_top both pass
+through beilna_ctrl.
 
 | port | direction | level | function |
 |---|---|---|---|
@@ -165,10 +165,10 @@ EN to VDDD.
 | LS_RTN | ground | 0 V | Ls's return, on a ground pad of its own |
 | IBIAS | in | current into the pin | 200 uA reference from the bench |
 | GAIN_HI | in | CMOS, asynchronous | 1 selects high gain, 0 low gain, three CLK cycles later |
-| EN | in | CMOS, VDD levels, static | 1 turns the analog macro on, 0 turns it off (beilna only) |
+| EN | in | CMOS, asynchronous | 1 turns the analog macro on, 0 turns it off, three CLK cycles later in beilna_top |
 | VDDD, VSSD | supply | 1.14 to 1.26 V | digital supply and ground of beilna_ctrl |
 | CLK | in | CMOS, VDDD levels | 61.44 MHz baseband clock |
-| RST_N | in | CMOS, VDDD levels | reset, asserted low at once, released on CLK, forces low gain |
+| RST_N | in | CMOS, VDDD levels | reset, asserted low at once, released on CLK, forces low gain and EN off |
 
 ### 3.1 Package
 
