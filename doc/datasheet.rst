@@ -23,8 +23,14 @@ output impedance lies under 50 ohm, and a 9 ohm series rppd brings the
 output to 50 ohm, so the follower runs at a higher loop gain for linearity.
 A bias mirror takes the 200 uA reference from IBIAS. The supply comes
 in through a bond wire and a damped cap_cmim decap, and a second RC section
-feeds the RF load. beilna_ctrl synchronises GAIN_HI to the baseband clock
-and drives the steering pair's gate driver.
+feeds the RF load. EN low shorts IBIAS to VSS and turns the analog macro
+off, to 0.02 uA at worst, and EN high wakes it within 209 ns (section 9.1).
+beilna_ctrl synchronises GAIN_HI and EN to the baseband clock and drives
+the steering pair's gate driver and the power-down switch. A Verilog-A
+model of the macro, fitted at each corner, holds to the transistors from
+1.5 to 3 GHz, over supply ripple and drive, and in the off state
+(section 8), and lef/beilna_macro.lef is the macro's abstract for a chip's
+floorplan.
 
 The block diagram is shown below.
 
@@ -39,14 +45,14 @@ The block diagram is shown below.
                     |                  |              |
                bias mirror             +-- M2b --- dump (R_dump, C_dump)
                     ^                        ^        |
-                  IBIAS                  gain_drv   Cc1
-                                             ^        |
-    GAIN_HI --> beilna_ctrl (VDDD, CLK, RST_N)   QFG follower --Rout--Cout--> RFOUT
+                  IBIAS --Msw-- VSS      gain_drv   Cc1
+                          ^                  ^        |
+    GAIN_HI, EN --> beilna_ctrl (VDDD, CLK, RST_N)   QFG follower --Rout--Cout--> RFOUT
 
 Every MOS device is sg13_lv, every resistor rppd or rhigh and every capacitor
 cap_cmim. Lg, Ls and Ld are lumped inductors with a Q of 10 at 2.14 GHz. The
 rest of the macro, beilna_macro, is drawn and extracted: the core (cascode,
-steering pair, bias mirror and follower), the supply network, gain_drv, the
+steering pair, bias mirror, follower and the power-down switch), the supply network, gain_drv, the
 DC blocks Cin and Cout, the 9 ohm output resistor Rout, and the tank's Cd
 and Rdamp. Every figure of this
 datasheet is taken in the package of section 2.1.
@@ -259,10 +265,12 @@ alone (section 9).
 
 beilna_ctrl samples GAIN_HI through two flops on CLK and then registers it,
 so a change of GAIN_HI reaches gain_drv on the third rising edge after it is
-first sampled. RST_N clears a two-flop reset synchroniser asynchronously,
-and the synchroniser clears the three gain flops, so reset forces low gain at
-once and releases on the second edge after RST_N rises. The timing is listed
-below, with T = 16.28 ns.
+first sampled. EN passes through its own two flops and register in the same
+way, to beilna's EN. RST_N clears a two-flop reset synchroniser
+asynchronously, and the synchroniser clears the gain and enable flops, so
+reset forces low gain and turns the analog macro off at once, and releases
+on the second edge after RST_N rises. The timing is listed below, with
+T = 16.28 ns.
 
 .. list-table::
    :header-rows: 1
@@ -271,14 +279,18 @@ below, with T = 16.28 ns.
      - response
    * - GAIN_HI changes
      - GAIN_Q follows after 2 T to 3 T, then the M2b gate filter settles in about 25 ns
+   * - EN changes
+     - EN_Q follows after 2 T to 3 T, then the macro wakes within 209 ns (section 9.1)
    * - RST_N falls
-     - GAIN_Q low within 1 ns, no clock needed
+     - GAIN_Q and EN_Q low within 1 ns, no clock needed
    * - RST_N rises
-     - gain flops sample from the third edge, GAIN_Q can rise on the fifth
+     - gain and enable flops sample from the third edge, GAIN_Q and EN_Q can rise on the fifth
 
 In a deck of the routed netlist alone on the kit's standard-cell subcircuits,
 run once in ngspice at tt while designing and not kept in the project, GAIN_Q
-followed a GAIN_HI change 48.3 ns later. The logic's figures come from
+followed a GAIN_HI change 48.3 ns later. In a second such deck, with the
+tran bench's clock and reset, EN_Q rose 78.8 ns after RST_N was released.
+The logic's figures come from
 ``signoff run signoff/beilna.toml`` (benches logic_sim and logic_flow) and
 are listed below.
 
@@ -288,11 +300,14 @@ are listed below.
    * - figure
      - value
      - taken on
-   * - failed checks, 20000 random cycles, 284 resets in mid-run
-     - 0 of 40286
+   * - failed checks, random cycles with resets in mid-run
+     - 0 of 80590
      - RTL, Icarus
    * - outputs unknown after reset
-     - 0 of 52 checks
+     - 0 of 104 checks
+     - RTL, Icarus
+   * - outputs not low in reset
+     - 0
      - RTL, Icarus
    * - routing and antenna violations
      - 0
@@ -301,14 +316,14 @@ are listed below.
      - 1.56 ns (slow)
      - routed, OpenROAD
    * - worst hold slack, slow and fast, 5 % derate
-     - 0.106 ns (fast)
+     - 0.144 ns (fast)
      - routed, OpenROAD
    * - cells, area
-     - 16, 372 um2
+     - 22, 561 um2
      - routed, OpenROAD
 
 The setup slack is that of the 2 ns bound placed on the asynchronous inputs
-and on GAIN_Q, which feeds gain_drv without a clock. The paths between flops
+and on GAIN_Q and EN_Q, which feed the analog macro without a clock. The paths between flops
 have about 15 ns of slack.
 
 6. Mismatch
@@ -620,10 +635,13 @@ row macro_mim_area), 47.8 percent of the kit's recommended total for a whole
 chip (MIM.gR, 174,800 um2), against a budget of half. The twelve decap
 plates take 66,603 um2 of it.
 
-Density is left to the chip's fill. The kit's density rules, run on the
-macro alone with ``run_drc.py --density_only`` on the GDS of commit e74986c,
-give the figures below. The minimum densities fail, as they must on a macro
-without fill. Metal5, which holds the bottom plates of every MIM, stays
+Density is left to the chip's fill, and the kit's minimum-density rules are
+waived for the macro alone: the chip's fill must bring every layer into its
+range, counting the macro's own shapes. signoff's DRC runs no density rules
+on the macro (density is not set on its cell). The kit's density rules, run
+on the macro alone with ``run_drc.py --density_only`` on the GDS of commit
+ff18e02, give the figures below. The minimum densities fail, as they must on
+a macro without fill. Metal5, which holds the bottom plates of every MIM, stays
 under the kit's 60 percent maximum, and the chip must count its 55.5 percent
 in its own density windows.
 
@@ -634,13 +652,13 @@ in its own density windows.
      - density over the macro
      - kit's range
    * - Activ
-     - 0.97 %
+     - 0.98 %
      - 35 to 55 %
    * - GatPoly
      - 0.51 %
      - at least 15 %
    * - Metal1 to Metal4
-     - 0.67 to 1.68 %
+     - 0.68 to 1.81 %
      - 35 to 60 %
    * - Metal5
      - 55.54 %
@@ -651,6 +669,13 @@ in its own density windows.
    * - TopMetal2
      - 0 %
      - 25 to 70 %
+
+lef/beilna_macro.lef is the macro's abstract for a chip's floorplan. It is
+written by layout/lef.py from the drawn GDS: CLASS BLOCK, a size of 477.2 by
+350.05 um, each pin as a rectangle on the metal that carries its label, and
+every other piece of metal as an obstruction on its own layer. signoff's
+lef check holds it true of the layout, and its rebuilt check holds the
+committed file equal to the one written from the GDS of the same run.
 
 The S-parameters at tt on the extracted macro are shown below (``make plots``).
 

@@ -13,9 +13,11 @@ beilna_macro, is drawn from the kit's PCells: layout/core.py draws the core (cas
 pair, bias mirror, follower and the EN switch), and layout/macro.py places it with the supply network, gain_drv,
 Cin, Cout, Cd and Rdamp. Every transistor figure below is taken on the extracted macro in its
 package, where every pad reaches the board through a bond wire.
-beilna_ctrl, a small synchronous block on the digital supply, synchronises GAIN_HI to the
+beilna_ctrl, a small synchronous block on the digital supply, synchronises GAIN_HI and EN to the
 61.44 MHz baseband clock. A Verilog-A model, fitted at each corner from block runs on the
-extracted macro, carries the gain, port impedances, compression and supply coupling of each mode.
+extracted macro, takes the circuit's structure (input network, drain tank, follower, the VDD pin's
+network and the supply's path to the output) and carries each mode's gain and port impedances
+from 1.5 to 3 GHz, its compression, its supply current under drive, and the off state.
 The datasheet is doc/datasheet.rst.
 
 ```
@@ -133,11 +135,13 @@ commit f956123 it took 700 s of wall time on this machine (8 cores), with the De
 already in place, and gave the same values as the run of commit 0040fdd above. The longest bench
 is iip3 at tt, about 9 minutes. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
-`make gds` rebuilds build/gds/beilna_core.gds and build/gds/beilna_macro.gds. `make model` compiles model/beilna.va with
+`make gds` rebuilds build/gds/beilna_core.gds, build/gds/beilna_macro.gds and the macro's LEF in
+build/lef/, which `make lef` copies to the committed lef/beilna_macro.lef (signoff's rebuilt check
+fails while the two differ). `make model` compiles model/beilna.va with
 OpenVAF, `make ctrl` reruns the stock flow and rewrites netlists/beilna_ctrl.spice (the
 logic_flow bench fails while the committed netlist differs from the routed one), and
-`make model-sweeps` fits the model at tt and runs its compression and supply-ripple sweeps
-(model/sweep.py, plots in doc/plots/). Two targets run outside CI from
+`make model-sweeps` runs the model bench at tt and draws the model's curves against the
+transistors' from that run folder (model/sweep.py, plots in doc/plots/). Two targets run outside CI from
 design/beilna_design.toml, which adds the crossings of the ranges to the sign-off corners:
 `make margins` prints every stack's headroom at ss_cold on the schematic, and `make crossings`
 runs each block's shortest benches at the five crossings (doc/notes/09-crossings.rst).
@@ -279,7 +283,7 @@ beside the device.
 | netlists/lna_stage.spice | M1 with Cex and the gate feed Rg, steering pair M2a and M2b |
 | netlists/bias_mirror.spice | M3 diode on IBIAS, the NMOS-PMOS mirror for I_b1, the cascode-reference bias |
 | netlists/qfg_follower.spice | Cc1, Mbuf2, Mbuf1 with its QFG gate (Rb1, Cbat), R_L, Mref1, Mref2, Rb2 |
-| netlists/power_down.spice | EN inverter on vdd_chip and the NMOS switch from IBIAS to VSS |
+| netlists/power_down.spice | EN inverter on vdd_chip, the NMOS switch from IBIAS to VSS and the clamps on vcasc and ib1 |
 | netlists/beilna_core.spice | the four blocks above, the drawn cell |
 | netlists/supply.spice | Rs, the damped decap, Rf and C_f, R_dump and C_dump |
 | netlists/inductor_q10.spice | lumped inductor with its series resistance for Q = 10 at 2.14 GHz |
@@ -288,7 +292,7 @@ beside the device.
 | netlists/beilna.spice | beilna_macro with Lg, Ls and Ld |
 | netlists/beilna_ctrl.spice | the routed beilna_ctrl, typed out by flow/verilog_to_spice.py (generated) |
 | netlists/beilna_top.spice | beilna with beilna_ctrl, used by the tran bench alone |
-| rtl/beilna_ctrl.sv | gain pin synchroniser and register, with its reset synchroniser |
+| rtl/beilna_ctrl.sv | GAIN_HI and EN synchronisers and registers, with their reset synchroniser |
 | benches/logic/ | self-checking Icarus bench, reset test and logic_sim.py |
 | flow/ | stock OpenROAD flow configuration, SDC, run_flow.py and verilog_to_spice.py |
 | model/ | Verilog-A model, its wrapper in the macro's pin order and the sweeps |
@@ -301,6 +305,7 @@ beside the device.
 | layout/spiral.py | inductance of an octagonal spiral, which sizes the keep-outs of the picture |
 | layout/rules.py | own measure of LU.b and the wide-line spacing on the GDS |
 | layout/footprint.py | MIM total and Metal5 density of a GDS cell |
+| layout/lef.py, lef/beilna_macro.lef | the macro's LEF abstract, written from the drawn GDS (generated, committed) |
 | layout/cdl.py, layout/kit_lvs.py | CDL view of a drawn cell and the run of the kit's KLayout LVS deck |
 | benches/*.spice | plain ngspice testbenches around benches/fixture.spice, with the package in surroundings.spice and the board's sources in board.spice |
 | beilna_meas/ | measurement code of the sparam and iip3 benches, the model's fit and its bench (Python, numpy, scipy, scikit-rf) |
@@ -311,7 +316,7 @@ beside the device.
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design notes, plots and their scripts |
 
-Four faults are planted by signoff in a copy of the project and must be caught. In
+Five faults are planted by signoff in a copy of the project and must be caught. In
 tests/faults/driver_skips_restoring_inverter.patch the drawn M2b gate driver takes the wrong inverter,
 which the gain_step row catches. In tests/faults/follower_ring_without_ties.patch the follower
 ring is drawn with well ties, which the LU.b row catches. In
@@ -319,4 +324,6 @@ tests/faults/damping_resistor_not_rescaled.patch the drawn Rdamp is widened with
 lengthened, and the model's own high-gain S21, fitted on the extracted macro (row model_gain),
 falls out of its range. In
 tests/faults/reset_release_not_synchronised.patch RST_N clears the gain flops directly, which the
-logic bench catches.
+logic bench catches. In tests/faults/ibias_switch_left_out.patch the drawn core has no IBIAS
+switch, so M1 keeps its current with EN low, which the off_current row of the wakeup bench
+catches.
