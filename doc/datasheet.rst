@@ -6,9 +6,9 @@ beilna, 2.11 to 2.17 GHz receive LNA on IHP SG13G2
 ==============
 
 beilna is a single-ended low-noise amplifier hard macro for the 2.11 to
-2.17 GHz receive band of a cellular transceiver. It gives 12.9 to 14.7 dB of
-gain into 50 ohm with a noise figure of 3.4 dB at worst, and a gain step near
-12 dB that leaves the input match in place. Its IIP3 is -8.3 dBm at the
+2.17 GHz receive band of a cellular transceiver. It gives 12.8 to 14.5 dB of
+gain into 50 ohm with a noise figure of 3.5 dB at worst, and a gain step near
+12 dB that leaves the input match in place. Its IIP3 is -8.1 dBm at the
 typical corner. The supply is 1.14 to 1.26 V and the analog part draws
 7.0 mW at the typical corner. The drawn macro takes 167,044 um2 without its
 three inductors, and 83,524 um2 of MIM, under half of the kit's recommended
@@ -24,7 +24,7 @@ output to 50 ohm, so the follower runs at a higher loop gain for linearity.
 A bias mirror takes the 200 uA reference from IBIAS. The supply comes
 in through a bond wire and a damped cap_cmim decap, and a second RC section
 feeds the RF load. EN low shorts IBIAS to VSS and turns the analog macro
-off, to 0.02 uA at worst, and EN high wakes it within 209 ns (section 9.1).
+off, to 0.02 uA at worst, and EN high wakes it within 160 ns (section 9.1).
 beilna_ctrl synchronises GAIN_HI and EN to the baseband clock and drives
 the steering pair's gate driver and the power-down switch. A Verilog-A
 model of the macro, fitted at each corner, holds to the transistors from
@@ -255,7 +255,7 @@ The macro and core in each of them are the extracted ones.
 IIP3 is a stretch row and gates nothing. It is taken at -40 dBm available
 per tone, where the IM3 slope to -35 dBm is 3.05 (row iip3_slope, held
 between 2.9 and 3.1). At -30 dBm per tone, the level of two strong blockers,
-the two-tone figure is -8.96 dBm (row iip3_large). Fifth-order terms add to
+the two-tone figure is -8.76 dBm (row iip3_large). Fifth-order terms add to
 the third-order products above about -35 dBm per tone, so the figure falls
 with level from there (doc/notes/07-iip3-stretch.rst). Power is taken on VDD
 alone (section 9).
@@ -280,7 +280,7 @@ T = 16.28 ns.
    * - GAIN_HI changes
      - GAIN_Q follows after 2 T to 3 T, then the M2b gate filter settles in about 25 ns
    * - EN changes
-     - EN_Q follows after 2 T to 3 T, then the macro wakes within 209 ns (section 9.1)
+     - EN_Q follows after 2 T to 3 T, then the macro wakes within 160 ns (section 9.1)
    * - RST_N falls
      - GAIN_Q and EN_Q low within 1 ns, no clock needed
    * - RST_N rises
@@ -333,7 +333,7 @@ The gain step and the high-gain S21 are run under 30 fixed-seed mismatch
 samples (signoff's default seeds 1 to 30) at each sign-off corner on the
 extracted macro (rows gain_step_mismatch and s21_mismatch in section 4). In
 the run of section 4 every sample lies in both rows, and every S21 sample
-lies at least 1.34 dB inside its row, the least margin being at ss_hot. The
+lies at least 1.18 dB inside its row, the least margin being at ss_hot. The
 spread of S21 at each corner in that run is listed below.
 
 .. list-table::
@@ -344,21 +344,21 @@ spread of S21 at each corner in that run is listed below.
      - greatest
      - sigma
    * - tt
-     - 13.94 dB
-     - 15.11 dB
-     - 0.323 dB
+     - 13.70 dB
+     - 14.91 dB
+     - 0.313 dB
    * - ss_cold
-     - 13.65 dB
-     - 14.88 dB
-     - 0.340 dB
-   * - ss_hot
-     - 12.34 dB
      - 13.45 dB
-     - 0.299 dB
+     - 14.73 dB
+     - 0.330 dB
+   * - ss_hot
+     - 12.18 dB
+     - 13.28 dB
+     - 0.289 dB
    * - ff_cold
-     - 14.15 dB
-     - 15.30 dB
-     - 0.322 dB
+     - 13.86 dB
+     - 15.08 dB
+     - 0.312 dB
 
 These figures hold for those seeds alone. The split of the variance by
 instance, and the changes it led to, are in doc/notes/08-mismatch-split.rst,
@@ -427,8 +427,9 @@ resistance and Cout, the VDD pin as Rs with the damped decap, a fitted path
 from the on-chip supply to the follower, and a supply current for each mode
 that rises with drive. GAIN_HI selects the mode's parameters, and EN low
 removes the gain and draws the off current that the transistors draw with
-EN low at the same corner (11.2 nA at tt). model/beilna_model.spice gives it beilna's pins in the same
-order, with EN as the 8th. doc/notes/30-model-structure.rst gives its
+EN low at the same corner (11.2 nA at tt), with IBIAS tied to VSS through
+the switch's resistance. model/beilna_model.spice gives it beilna's pins
+in the same order, with EN as the 8th. doc/notes/30-model-structure.rst gives its
 equations and fit.
 
 The model bench (``signoff sim signoff/beilna.toml model``) fits the model
@@ -437,8 +438,8 @@ at each corner from block runs on the extracted macro in its package: an
 the VDD pin's current from 10 MHz to 10 GHz, and a 2.14 GHz tone from the
 board's 50 ohm stepped from -40 dBm up past compression. It then runs the
 same decks on the model and prints the rows of the model against the
-transistors of that run, listed below. They were met at every corner in
-the model bench runs at commit 2cff29e, whose figures are in note 30.
+transistors of that run, listed below from the run of section 4, where
+they were met at every corner (doc/results.rst gives each corner).
 
 .. list-table::
    :header-rows: 1
@@ -449,31 +450,31 @@ the model bench runs at commit 2cff29e, whose figures are in note 30.
      - worst of the four corners
    * - S21 at 2.14 GHz, model less transistors (model_s21, model_s21_lg)
      - at most 1 dB
-     - 0.29 dB, low gain, ff_cold
+     - 0.34 dB, low gain, ff_cold
    * - S21 over 2.11-2.17 GHz, largest difference (model_band, model_band_lg)
      - at most 1 dB
-     - 0.34 dB, low gain, ff_cold
+     - 0.40 dB, low gain, ff_cold
    * - S21 over 1.5-3 GHz, TX band included, largest difference (model_wide_s21, model_wide_s21_lg)
      - at most 1 dB
-     - 0.43 dB, low gain, ff_cold
+     - 0.50 dB, low gain, ff_cold
    * - S11 over 2.11-2.17 GHz, largest complex difference (model_s11, model_s11_lg)
      - at most 0.1
-     - 0.031, high gain, tt
+     - 0.030, high gain, tt
    * - S22 over 2.11-2.17 GHz, largest complex difference (model_s22, model_s22_lg)
      - at most 0.1
-     - 0.038, high gain, ss_hot
+     - 0.039, high gain, ss_hot
    * - supply source to output, 10 MHz-10 GHz, largest difference (model_supply, model_supply_lg)
      - at most 3 dB
-     - 0.48 dB, high gain, tt
+     - 0.51 dB, low gain, ff_cold
    * - input P1dB, available power, difference (model_p1db, model_p1db_lg)
      - at most 1 dB
-     - 0.18 dB, low gain, ss_hot
+     - 0.19 dB, low gain, ss_hot
    * - supply current at rest, difference (model_idd, model_idd_lg)
      - at most 5 %
      - 0.08 %, low gain, ss_hot
    * - supply current at the level nearest 1 dB of compression, difference (model_idd_drive, model_idd_drive_lg)
      - at most 5 %
-     - 1.60 %, low gain, ff_cold
+     - 1.51 %, low gain, ff_cold
 
 The parameters fitted at tt in that run are listed below.
 
@@ -484,33 +485,34 @@ The parameters fitted at tt in that run are listed below.
      - high gain
      - low gain
    * - input: r_in, l_in, c_in
-     - 24.5 ohm, 2.30 nH, 1.155 pF
-     - 28.3 ohm, 2.04 nH, 1.160 pF
+     - 25.0 ohm, 2.30 nH, 1.186 pF
+     - 28.7 ohm, 2.03 nH, 1.194 pF
    * - gm
-     - 23.64 mS
-     - 6.78 mS
+     - 23.77 mS
+     - 6.82 mS
    * - tank: r_t, c_t (l_t 5 nH), centre
-     - 291 ohm, 1.040 pF, 2.207 GHz
-     - 265 ohm, 1.027 pF, 2.221 GHz
+     - 292 ohm, 1.036 pF, 2.211 GHz
+     - 266 ohm, 1.023 pF, 2.225 GHz
    * - v_lim
      - 450 mV
-     - 425 mV
+     - 421 mV
    * - output: r_out, c_out, tau_f
-     - 38.3 ohm, 8.60 pF, 2.56 ps
-     - 38.4 ohm, 8.85 pF, 2.60 ps
+     - 38.3 ohm, 8.63 pF, 2.53 ps
+     - 38.4 ohm, 8.89 pF, 2.57 ps
    * - idd
      - 5.856 mA
      - 6.151 mA
    * - k_drive, k_swing
-     - 0.00 mA/V2, 8.61 mA/V2
-     - 11.49 mA/V2, 21.71 mA/V2
+     - 0.00 mA/V2, 8.44 mA/V2
+     - 11.02 mA/V2, 20.01 mA/V2
 
 The VDD pin's network is shared by the modes. At tt it is r_s = 3.06 ohm,
-c_hf = 24.2 pF, r_d = 138 ohm with c_bulk = 36.0 pF, and r_f = 2.41 ohm
-with c_f = 72.7 pF, with g_dd = 2.97 mS. These values reproduce the pin's
-impedance within 0.18 dB from 10 MHz to 10 GHz, but they are not the drawn
+c_hf = 24.0 pF, r_d = 138 ohm with c_bulk = 36.7 pF, and r_f = 2.40 ohm
+with c_f = 72.9 pF, with g_dd = 2.92 mS. These values reproduce the pin's
+impedance within 0.17 dB from 10 MHz to 10 GHz, but they are not the drawn
 elements, which the transistors' own capacitance and the dump section join
-at the pin.
+at the pin. The off state draws i_off = 11.2 nA and ties IBIAS to VSS
+through r_switch = 62.7 ohm.
 
 The plots below come from the same model bench run at tt, and show the
 model (dashed) against the extracted macro in its package (solid), drawn
@@ -561,9 +563,8 @@ The off current and the wake-up are taken by the wakeup bench on the
 extracted macro in its package, with IBIAS driven and no RF tone, from an
 operating point with EN low. The wake-up runs from EN crossing half the
 supply at beilna's pin until the supply current stays within 2 percent and
-node a within 5 mV of their final values. The figures below come from
-``signoff sim signoff/beilna.toml wakeup --corner CORNER`` at commit
-0fd549c (doc/notes/27-power-down.rst).
+node a within 5 mV of their final values. The figures below come from the
+wakeup bench in the run of section 4 (doc/notes/27-power-down.rst).
 
 .. list-table::
    :header-rows: 1
@@ -577,22 +578,22 @@ node a within 5 mV of their final values. The figures below come from
      - 0.011 uA
      - 12.5 mV
      - 62.7 ohm
-     - 148.7 ns
+     - 117.1 ns
    * - ss_cold
      - 0.0002 uA
      - 13.3 mV
      - 66.3 ohm
-     - 208.8 ns
+     - 158.4 ns
    * - ss_hot
      - 0.022 uA
      - 15.9 mV
      - 79.5 ohm
-     - 173.8 ns
+     - 136.9 ns
    * - ff_cold
      - 0.0098 uA
      - 10.9 mV
      - 54.6 ohm
-     - 119.1 ns
+     - 94.8 ns
 
 The own rows off_current (at most 1 uA) and wakeup (at most 1000 ns) hold
 these at every corner. At the hot crossings outside the sign-off corners
@@ -687,13 +688,15 @@ The S-parameters at tt on the extracted macro are shown below (``make plots``).
 
 ``signoff run`` on signoff/beilna.toml, signoff/beilna_core.toml and
 signoff/beilna_macro.toml runs in CI. In the run of section 4 (``.ci/run``
-on a clean clone of commit 0040fdd, 801 s) all three ended in SIGNOFF PASS: 43 of 43 items of
-beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC, LVS,
-extraction and macro_supply_rejection of beilna_macro. signoff/pending lists
-the power-down mode, the model's own rows over frequency and supply, and
-the differential variant, none of which is built yet. A later clean clone
-of commit f956123 passed in 700 s with the same values. Four faults are
-planted in copies of the project, and each was caught, as listed below.
+on a clean clone of commit ff18e02) all three ended in SIGNOFF PASS: 60 of 60
+items of beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC,
+LVS, extraction, the LEF abstract, the rebuilt LEF and
+macro_supply_rejection of beilna_macro. signoff/pending lists the
+differential variant alone, which is not built yet. That run took 2091 s,
+over the 20 minutes that CI is budgeted, because the damping-resistor fault
+reran the model bench at every corner on the faulty macro (1029 s) and the
+longest benches started late. CI_TIME_SENTENCE Five faults are planted in
+copies of the project, and each was caught, as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -709,7 +712,10 @@ planted in copies of the project, and each was caught, as listed below.
      - latchup_tie_distance
    * - damping_resistor_not_rescaled
      - the drawn Rdamp widened to 2 um but kept 0.8 um long
-     - model_gain (the model's own high-gain S21)
+     - s21 (6.15 dB at tt, checked alone on a patched copy)
    * - reset_release_not_synchronised
      - RST_N clears the gain flops directly
      - logic_bench
+   * - ibias_switch_left_out
+     - the drawn core has no IBIAS switch, so M1 keeps its current with EN low
+     - off_current

@@ -139,9 +139,12 @@ tone levels.
      - The logic adds two to three clock periods and the gate filter about
        25 ns, so the transient windows would read mid-transition.
      - high
-     - The transient bench releases RST_N at 5 ns, starts in low gain,
-       raises GAIN_HI at 95 ns and reads its windows at 84 to 94 ns and
-       175 to 185 ns, each at least 3 T + 30 ns after its event.
+     - The transient bench first released RST_N at 5 ns, raised GAIN_HI
+       at 95 ns and read its windows at 84 to 94 ns and 175 to 185 ns,
+       each at least 3 T + 30 ns after its event. With the power-down mode
+       it releases RST_N at 1 ns, waits for EN and the wake-up, and reads
+       its windows at 250 to 260 ns and 300 to 310 ns, the second 80 ns
+       after GAIN_HI rises (finding 21).
      - rows function_tt, function and function_step on beilna_top, every
        corner; doc/notes/14-logic-timing.rst
    * - 15

@@ -177,6 +177,11 @@ rows of signoff/beilna.toml hold the off current to 1 uA and the wake-up to
 The wake-up is set by M1's gate feed, Rg with Cin, Cex and M1's Cgs
 (doc/notes/28-slow-wake-up.rst).
 
+Rg was later drawn 1.5 um wide for the tran bench's time (note 36). In the
+clean-clone CI run of commit ff18e02 the wakeup bench on the extracted macro
+gives 117.1 ns at tt, 158.4 ns at ss_cold, 136.9 ns at ss_hot and 94.8 ns at
+ff_cold, with the off currents above unchanged.
+
 The crossings of design/beilna_design.toml lie outside the sign-off
 corners, and the hot ones set the off current, because every path left is
 subthreshold leakage. The figures at the crossings are listed below. They

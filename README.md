@@ -42,55 +42,69 @@ The datasheet is doc/datasheet.rst.
 ## 1. Results
 
 The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) of
-each row of the specification. Every figure was made by `signoff run signoff/beilna.toml` in
-`.ci/run` on a clean clone of commit 0040fdd, on the extracted macro (Magic, capacitance only) in
-its package, with the inductors from their SPICE netlist and, in the transient rows, the routed
-beilna_ctrl on the kit's standard-cell subcircuits. follower_step and the core's area are taken on
-the extracted core alone. The mismatch rows cover 30 samples at each corner, on signoff's default
-seeds 1 to 30.
+each row of the specification and of the project's own rows. Every figure was made by `signoff
+run signoff/beilna.toml` in `.ci/run` on a clean clone of commit ff18e02, on the extracted macro
+(Magic, capacitance only) in its package, with the inductors from their SPICE netlist and, in the
+transient rows, the routed beilna_ctrl on the kit's standard-cell subcircuits. follower_step and
+the core's area are taken on the extracted core alone, and the model rows on the Verilog-A model
+fitted at each corner against the extracted macro of the same run. The mismatch rows cover 30
+samples at each corner, on signoff's default seeds 1 to 30. doc/results.rst gives every row at
+every corner.
 
 | row | limit | worst | corner | tt |
 |---|---|---|---|---|
-| S21 at 2.14 GHz, high gain | 11 to 18 dB | 12.92 dB | ss_hot | 14.51 dB |
-| S21 under mismatch, 30 samples | 11 to 18 dB | 12.34 dB (range 12.34 to 15.30 dB) | ss_hot | sigma 0.323 dB |
-| gain step | 9 to 15 dB | 11.73 dB | ss_cold | 12.10 dB |
-| gain step under mismatch, 30 samples | 9 to 15 dB | 11.57 dB (range 11.57 to 12.30 dB) | ss_cold | |
-| NF at 2.14 GHz, high gain | at most 4.5 dB | 3.35 dB | ss_hot | 2.44 dB |
-| worst S11 in band, high and low gain | at most -8 dB | -14.6 dB | ff_cold | -18.5 dB |
+| S21 at 2.14 GHz, high gain | 11 to 18 dB | 12.78 dB | ss_hot | 14.35 dB |
+| S21 under mismatch, 30 samples | 11 to 18 dB | 12.18 dB (range 12.18 to 15.08 dB) | ss_hot | sigma 0.313 dB |
+| gain step | 9 to 15 dB | 11.73 dB | ss_cold | 12.11 dB |
+| gain step under mismatch, 30 samples | 9 to 15 dB | 11.54 dB (range 11.54 to 12.31 dB) | ss_cold | |
+| NF at 2.14 GHz, high gain | at most 4.5 dB | 3.49 dB | ss_hot | 2.58 dB |
+| worst S11 in band, high and low gain | at most -8 dB | -15.7 dB | ff_cold | -19.6 dB |
 | worst S22 in band, high and low gain | at most -10 dB | -12.9 dB | ff_cold | -16.2 dB |
-| supply rejection at 2.14 GHz | at least 15 dB | 19.3 dB | ss_cold | 19.4 dB |
+| supply rejection at 2.14 GHz | at least 15 dB | 18.9 dB | tt | 18.9 dB |
 | decap peaking | at most 1 dB | 0 dB | every corner | 0 dB |
-| least K, 0.1 to 10 GHz, both modes | above 1 | 295 | ff_cold | 304 |
+| least K, 0.1 to 10 GHz, both modes | above 1 | 300 | ff_cold | 310 |
 | power | at most 12 mW | | | 7.03 mW |
-| IIP3 at -40 dBm per tone (stretch) | at least -10 dBm | | | -8.28 dBm |
+| IIP3 at -40 dBm per tone (stretch) | at least -10 dBm | | | -8.11 dBm |
 | IM3 slope, -40 to -35 dBm per tone (own row) | 2.9 to 3.1 | | | 3.05 |
-| IIP3 at -30 dBm per tone (own row, reported) | | | | -8.96 dBm |
+| IIP3 at -30 dBm per tone (own row, reported) | | | | -8.76 dBm |
 | follower's share of the current (reported) | | | | 25.8 % |
 | core area, bounding box (reported) | | | | 8482 um2 |
 | macro area less the inductors, bounding box (own row) | at most 180,000 um2 | | | 167,044 um2 |
 | MIM in the macro, drawn GDS (own row) | at most 87,400 um2 | | | 83,524 um2 |
 | Metal5 density over the macro, drawn GDS (own row, reported) | | | | 55.5 % |
-| transient gain, -40 dBm tone, with beilna_ctrl | 11 to 18 dB | 12.86 dB | ss_hot | 14.49 dB |
-| transient gain step, with beilna_ctrl | 9 to 15 dB | 11.70 dB | ss_cold | 12.09 dB |
-| start-up settling | at most 1000 ns | 304 ns | ss_cold | 175 ns |
-| idle output, peak to peak | at most 1 mV | 5.6e-8 mV | ss_cold | 4.5e-9 mV |
-| follower step overshoot (extracted core) | at most 25 % | 0.83 % | ff_cold | 0.71 % |
-| model S21 less transistor S21 at 2.14 GHz, both modes (model) | at most 1 dB | 5.7e-5 dB | tt | 5.7e-5 dB |
-| model's own S21, high gain (model) | 11 to 18 dB | 12.64 dB | ss_hot | 14.11 dB |
-| model's own gain step (model) | 9 to 15 dB | 11.83 dB | ss_cold | 12.20 dB |
-| model S21 against the transistors over the band, both modes (model) | at most 1 dB | 0.44 dB | ss_hot | 0.07 dB |
+| transient gain, -40 dBm tone, with beilna_ctrl | 11 to 18 dB | 12.67 dB | ss_hot | 14.32 dB |
+| transient gain step, with beilna_ctrl | 9 to 15 dB | 11.69 dB | ss_cold | 12.09 dB |
+| start-up settling | at most 1000 ns | 63 ns | ss_cold | 13 ns |
+| idle output, peak to peak | at most 1 mV | 5.9e-10 mV | ff_cold | 2.8e-10 mV |
+| follower step overshoot (extracted core) | at most 25 % | 0.81 % | ff_cold | 0.70 % |
+| VDD current with EN low, IBIAS driven (own row) | at most 1 uA | 0.022 uA | ss_hot | 0.011 uA |
+| wake-up from EN rising (own row) | at most 1000 ns | 158 ns | ss_cold | 117 ns |
+| model S21 less transistor S21 at 2.14 GHz, both modes (model) | at most 1 dB | 0.34 dB | ff_cold | 0.19 dB |
+| model's own S21, high gain (model) | 11 to 18 dB | 12.55 dB | ss_hot | 13.78 dB |
+| model's own gain step (model) | 9 to 15 dB | 11.77 dB | ss_cold | 12.15 dB |
+| model S21 against the transistors over the band, both modes (model) | at most 1 dB | 0.40 dB | ff_cold | 0.27 dB |
+| model S21 against the transistors, 1.5 to 3 GHz, both modes (model, own row) | at most 1 dB | 0.50 dB | ff_cold | 0.47 dB |
+| model S11 and S22 against the transistors in band, complex (model, own rows) | at most 0.1 | 0.039 | ss_hot | 0.036 |
+| model supply to output, 10 MHz to 10 GHz, both modes (model, own row) | at most 3 dB | 0.51 dB | ff_cold | 0.51 dB |
+| model input P1dB against the transistors, both modes (model, own row) | at most 1 dB | 0.19 dB | ss_hot | 0.09 dB |
+| model supply current at rest, both modes (model, own row) | at most 5 % | 0.08 % | ss_hot | 0.07 % |
+| model supply current under drive, both modes (model, own row) | at most 5 % | 1.51 % | ff_cold | 0.91 % |
 | noise-figure arithmetic on a 6 dB pad (own row) | at most 0.02 dB | 1.4e-6 dB | ss_hot | |
 
-In that run every S21 sample lies at least 1.34 dB inside the row (the least margin is at
+In that run every S21 sample lies at least 1.18 dB inside the row (the least margin is at
 ss_hot), which says nothing of seeds that the run did not use. IIP3 is a stretch row that gates
 nothing. It is taken at -40 dBm per tone, where the IM3 slope is 3.05, and the figure at -30 dBm
 per tone is the large-signal figure that two strong blockers see (doc/notes/07-iip3-stretch.rst).
+Rg, the input device's gate feed, was cut to a third (near 1.3 kohm) for the wake-up, which cost
+0.14 dB of S21 and 0.14 dB of NF at ss_hot against the lean macro (doc/notes/28-slow-wake-up.rst
+and 36-tran-bench-time.rst).
 
 The drawn core passes `signoff run signoff/beilna_core.toml`, and the drawn macro passes
 `signoff run signoff/beilna_macro.toml` (SIGNOFF PASS in the same run): no error in the kit's
 KLayout DRC deck, an LVS match, the locked core_step row on the extracted core, and the locked
-macro_supply_rejection row on the extracted macro (19.3 dB at ss_cold, 19.4 dB at tt). Own rows
-of signoff/beilna.toml run once on each GDS and are listed below.
+macro_supply_rejection row on the extracted macro. signoff's lef check holds lef/beilna_macro.lef
+true of the drawn macro, and its rebuilt check holds it equal to the one written in the run. Own
+rows of signoff/beilna.toml run once on each GDS and are listed below.
 
 | row | limit | core | macro |
 |---|---|---|---|
@@ -100,22 +114,25 @@ of signoff/beilna.toml run once on each GDS and are listed below.
 | violations of the kit's KLayout antenna rules | 0 | 0 | 0 |
 
 The transient rows run on netlists/beilna_top.spice, where the routed beilna_ctrl (the kit's
-standard-cell subcircuits on VDDD) drives gain_drv, with CLK running and RST_N released at 5 ns.
-The model's S21 at 2.14 GHz equals the transistors' by the way it is fitted, so two own rows hold
-it to the transistors across the band as well (doc/notes/13-model-fit.rst). The logic's rows run
-once, from the same configuration, and are listed below.
+standard-cell subcircuits on VDDD) drives gain_drv and beilna's EN, with CLK running and RST_N
+released at 1 ns. The macro is off until the synchronised EN reaches it at 67 ns, and the windows
+open at fixed times after the slowest corner's wake-up (benches/tran.spice). The off-current and
+wake-up rows come from benches/wakeup.spice on beilna, with no RF tone (doc/notes/27-power-down.rst).
+The model's rows hold it to the transistors across frequency, supply, drive and mode
+(doc/notes/30-model-structure.rst). The logic's rows run once, from the same configuration, and
+are listed below.
 
 | row | limit | figure |
 |---|---|---|
-| failed checks of the self-checking Icarus bench (RTL) | 0 | 0 of 40286 checks |
-| outputs unknown after reset, Icarus (RTL) | 0 | 0 of 52 checks |
+| failed checks of the self-checking Icarus bench (RTL) | 0 | 0 of 80590 checks |
+| outputs unknown after reset, Icarus (RTL) | 0 | 0 of 104 checks |
+| outputs not low in reset, Icarus (RTL, own row) | 0 | 0 |
 | routing and antenna violations of the stock OpenROAD flow (routed) | 0 | 0 |
 | worst setup slack, slow and fast, 5 % derate (routed) | at least 0 ns | 1.56 ns (slow) |
-| worst hold slack, slow and fast, 5 % derate (routed) | at least 0 ns | 0.106 ns (fast) |
+| worst hold slack, slow and fast, 5 % derate (routed) | at least 0 ns | 0.144 ns (fast) |
 
-In that run the three configurations end in SIGNOFF PASS, with the four planted faults caught,
-and signoff/pending lists the power-down mode, the model's own rows over frequency and supply,
-and the differential variant, none of which is built yet. `make plots`
+In that run the three configurations end in SIGNOFF PASS, with the five planted faults caught,
+and signoff/pending lists the differential variant alone, which is not built yet. `make plots`
 draws the S-parameters at tt on the extracted macro in doc/plots/sparam_tt.png, the drawn core in
 doc/plots/core_layout.png and the macro with its inductor keep-outs in doc/plots/macro_layout.png.
 
@@ -321,8 +338,9 @@ tests/faults/driver_skips_restoring_inverter.patch the drawn M2b gate driver tak
 which the gain_step row catches. In tests/faults/follower_ring_without_ties.patch the follower
 ring is drawn with well ties, which the LU.b row catches. In
 tests/faults/damping_resistor_not_rescaled.patch the drawn Rdamp is widened without being
-lengthened, and the model's own high-gain S21, fitted on the extracted macro (row model_gain),
-falls out of its range. In
+lengthened, and the high-gain S21 of the extracted macro (row s21) falls out of its range. The
+fault was first aimed at the model's own S21 (row model_gain), which also catches it, but it
+reran the model bench on the faulty macro at every corner for 17 minutes of CI. In
 tests/faults/reset_release_not_synchronised.patch RST_N clears the gain flops directly, which the
 logic bench catches. In tests/faults/ibias_switch_left_out.patch the drawn core has no IBIAS
 switch, so M1 keeps its current with EN low, which the off_current row of the wakeup bench
