@@ -106,7 +106,7 @@ margins: setup
 
 # one bench of each block at each crossing of the ranges, outside CI
 CROSSINGS        := ff_hot_low ss_cold_bcs ff_cold_wcs sf_hot fs_cold
-CROSSING_BENCHES := sparam step noise supply startup follower_step tran model
+CROSSING_BENCHES := sparam step noise supply startup wakeup follower_step tran model
 
 crossings: setup gds
 	@for corner in $(CROSSINGS); do \
