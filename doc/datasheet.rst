@@ -369,12 +369,17 @@ doc/notes/18-core-repairs.rst.
 ============
 
 Each block's shortest benches were run once at five crossings of the ranges,
-outside CI, with ``make crossings``: ff at 85 C and 1.14 V with wcs passives,
-ss at -20 C and 1.14 V with bcs passives, ff at -20 C and 1.26 V with wcs
-passives, sf at 85 C and 1.14 V, and fs at -20 C and 1.26 V. In the last run,
-on the extracted macro of commit e74986c in its package, every row held, the
-transient bench with beilna_ctrl and the model bench included. The least
-margins are listed below, and every figure is in doc/notes/09-crossings.rst.
+outside CI, with the benches of ``make crossings``: ff at 85 C and 1.14 V
+with wcs passives, ss at -20 C and 1.14 V with bcs passives, ff at -20 C and
+1.26 V with wcs passives, sf at 85 C and 1.14 V, and fs at -20 C and 1.26 V.
+In the last run, on the extracted macro of commit 8c3ed0b in its package,
+every row that was measured held, the transient bench with beilna_ctrl and
+the wakeup bench included. The model bench stopped at ff_hot_low on
+ngspice's singular-matrix warning at the first operating point of the
+extracted macro, which gmin stepping resolves (the sparam, step and noise
+benches print the same warning there and go on), so the model rows were not
+measured at that crossing (doc/notes/09-crossings.rst). The least margins
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -385,19 +390,19 @@ margins are listed below, and every figure is in doc/notes/09-crossings.rst.
      - crossing
    * - S21, high gain, 30 samples
      - 11 to 18 dB
-     - 12.95 dB
-     - ff_hot_low
+     - 12.77 dB
+     - sf_hot
    * - gain step, 30 samples
      - 9 to 15 dB
-     - 11.48 dB
+     - 11.46 dB
      - ss_cold_bcs
    * - NF, high gain
      - at most 4.5 dB
-     - 3.12 dB
+     - 3.26 dB
      - ff_hot_low
    * - worst S11, both modes
      - at most -8 dB
-     - -15.0 dB
+     - -16.3 dB
      - ss_cold_bcs
    * - worst S22, both modes
      - at most -10 dB
@@ -405,16 +410,24 @@ margins are listed below, and every figure is in doc/notes/09-crossings.rst.
      - fs_cold
    * - supply rejection
      - at least 15 dB
-     - 18.6 dB
+     - 18.3 dB
      - ff_cold_wcs
    * - transient gain step, with beilna_ctrl
      - 9 to 15 dB
-     - 11.63 dB
+     - 11.64 dB
      - ss_cold_bcs
-   * - model band error, high gain
-     - at most 1 dB
-     - 0.45 dB
+   * - VDD current with EN low
+     - at most 1 uA
+     - 0.60 uA
      - ff_hot_low
+   * - wake-up
+     - at most 1000 ns
+     - 151 ns
+     - ff_cold_wcs
+   * - model S21 at 2.14 GHz, both modes
+     - at most 1 dB
+     - 0.35 dB
+     - ss_cold_bcs
 
 8. Behavioural model
 ====================
@@ -695,7 +708,9 @@ macro_supply_rejection of beilna_macro. signoff/pending lists the
 differential variant alone, which is not built yet. That run took 2091 s,
 over the 20 minutes that CI is budgeted, because the damping-resistor fault
 reran the model bench at every corner on the faulty macro (1029 s) and the
-longest benches started late. CI_TIME_SENTENCE Five faults are planted in
+longest benches started late. With that fault aimed at the s21 row, a
+clean clone of commit 6f61cda took 1236 s, still 36 s over, and the -30 dBm
+IIP3 bench, the last that signoff starts, then moved to a 2 ps step. Five faults are planted in
 copies of the project, and each was caught, as listed below.
 
 .. list-table::

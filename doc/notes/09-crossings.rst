@@ -724,3 +724,85 @@ and the least S21 sample, 12.95 dB at ff_hot_low, lies 1.95 dB inside.
      - 0.05 dB
      - 0.05 dB
 
+
+With the power-down mode
+------------------------
+
+The benches were run again at every crossing on the extracted macro of
+commit 8c3ed0b, with EN, the IBIAS switch and its clamps, and Rg near
+1.3 kohm, the wakeup bench added to the list (``signoff sim
+design/beilna_design.toml BENCH --corner CROSSING``, up to eight at a time,
+each in its own folder). Every row that was measured held. The figures that
+moved most, against the least of the four sign-off corners, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+     - sf_hot
+     - fs_cold
+   * - S21 under mismatch, least of 30
+     - 11 to 18 dB
+     - 12.77 dB
+     - 12.97 dB
+     - 14.30 dB
+     - 12.77 dB
+     - 14.43 dB
+   * - gain step under mismatch, least of 30
+     - 9 to 15 dB
+     - 11.92 dB
+     - 11.46 dB
+     - 11.89 dB
+     - 11.83 dB
+     - 11.93 dB
+   * - NF, high gain
+     - at most 4.5 dB
+     - 3.26 dB
+     - 2.21 dB
+     - 2.20 dB
+     - 3.23 dB
+     - 2.11 dB
+   * - supply rejection
+     - at least 15 dB
+     - 19.21 dB
+     - 19.83 dB
+     - 18.31 dB
+     - 19.48 dB
+     - 18.47 dB
+   * - transient gain step, with beilna_ctrl
+     - 9 to 15 dB
+     - 12.05 dB
+     - 11.64 dB
+     - 12.05 dB
+     - 11.98 dB
+     - 12.10 dB
+   * - VDD current with EN low
+     - at most 1 uA
+     - 0.604 uA
+     - 0.0002 uA
+     - 0.0098 uA
+     - 0.100 uA
+     - 0.0035 uA
+   * - wake-up
+     - at most 1000 ns
+     - 128.9 ns
+     - 101.5 ns
+     - 150.7 ns
+     - 110.5 ns
+     - 122.9 ns
+
+The model bench stopped at ff_hot_low. The transistors' first operating point
+there prints ngspice's "singular matrix" warning at node out_rs (between Rout
+and Cout) before gmin stepping finds the point, and the model bench refuses
+any run whose log holds that warning. The sparam, step and noise benches
+print the same warning at ff_hot_low and go on, with their rows met. The
+schematic macro gives no warning there, and the extracted macro of commit
+f0af91a, before the power-down mode, gave none in the sparam bench. The
+cause was not found. The model rows were therefore not measured at
+ff_hot_low, and at the other four crossings they held (model S21 within
+0.35 dB at 2.14 GHz and 0.49 dB over 1.5 to 3 GHz in either mode, supply
+path within 0.65 dB).

@@ -148,9 +148,11 @@ make test
 ```
 
 `.ci/run` installs what it uses, then calls `make test` and `make signoff`. On a clean clone of
-commit f956123 it took 700 s of wall time on this machine (8 cores), with the Debian packages
-already in place, and gave the same values as the run of commit 0040fdd above. The longest bench
-is iip3 at tt, about 9 minutes. While designing,
+commit ff18e02 it took 2091 s of wall time on this machine (8 cores), with the Debian packages
+already in place, over CI's budget of 20 minutes, and on commit 6f61cda 1236 s (doc/notes/36-tran-bench-time.rst
+and the datasheet's section 11). The longest benches are iip3 at tt (about 11 minutes with the
+others running), tran (about 9 to 10 minutes a corner) and the model bench (about 5 minutes a
+corner). While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
 `make gds` rebuilds build/gds/beilna_core.gds, build/gds/beilna_macro.gds and the macro's LEF in
 build/lef/, which `make lef` copies to the committed lef/beilna_macro.lef (signoff's rebuilt check
