@@ -255,7 +255,7 @@ The macro and core in each of them are the extracted ones.
 IIP3 is a stretch row and gates nothing. It is taken at -40 dBm available
 per tone, where the IM3 slope to -35 dBm is 3.05 (row iip3_slope, held
 between 2.9 and 3.1). At -30 dBm per tone, the level of two strong blockers,
-the two-tone figure is -8.76 dBm (row iip3_large). Fifth-order terms add to
+the two-tone figure is -8.73 dBm (row iip3_large). Fifth-order terms add to
 the third-order products above about -35 dBm per tone, so the figure falls
 with level from there (doc/notes/07-iip3-stretch.rst). Power is taken on VDD
 alone (section 9).
@@ -527,7 +527,8 @@ elements, which the transistors' own capacitance and the dump section join
 at the pin. The off state draws i_off = 11.2 nA and ties IBIAS to VSS
 through r_switch = 62.7 ohm.
 
-The plots below come from the same model bench run at tt, and show the
+The plots below come from the model bench at tt of the clean clone of
+commit ff18e02, whose figures equal those of the run of section 4, and show the
 model (dashed) against the extracted macro in its package (solid), drawn
 by model/sweep.py from that run folder, the two steps of ``make
 model-sweeps``. S21 and S11 are taken at the die's pads.
@@ -701,12 +702,13 @@ The S-parameters at tt on the extracted macro are shown below (``make plots``).
 
 ``signoff run`` on signoff/beilna.toml, signoff/beilna_core.toml and
 signoff/beilna_macro.toml runs in CI. In the run of section 4 (``.ci/run``
-on a clean clone of commit ff18e02) all three ended in SIGNOFF PASS: 60 of 60
+on a clean clone of commit de0beab, 923 s) all three ended in SIGNOFF PASS: 60 of 60
 items of beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC,
 LVS, extraction, the LEF abstract, the rebuilt LEF and
 macro_supply_rejection of beilna_macro. signoff/pending lists the
-differential variant alone, which is not built yet. That run took 2091 s,
-over the 20 minutes that CI is budgeted, because the damping-resistor fault
+differential variant alone, which is not built yet. An earlier clean clone,
+of commit ff18e02, took 2091 s, over the 20 minutes that CI is budgeted,
+with the same figures, because the damping-resistor fault
 reran the model bench at every corner on the faulty macro (1029 s) and the
 longest benches started late. With that fault aimed at the s21 row, a
 clean clone of commit 6f61cda took 1236 s, still 36 s over, and the -30 dBm

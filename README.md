@@ -43,7 +43,7 @@ The datasheet is doc/datasheet.rst.
 
 The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) of
 each row of the specification and of the project's own rows. Every figure was made by `signoff
-run signoff/beilna.toml` in `.ci/run` on a clean clone of commit ff18e02, on the extracted macro
+run signoff/beilna.toml` in `.ci/run` on a clean clone of commit de0beab, on the extracted macro
 (Magic, capacitance only) in its package, with the inductors from their SPICE netlist and, in the
 transient rows, the routed beilna_ctrl on the kit's standard-cell subcircuits. follower_step and
 the core's area are taken on the extracted core alone, and the model rows on the Verilog-A model
@@ -66,7 +66,7 @@ every corner.
 | power | at most 12 mW | | | 7.03 mW |
 | IIP3 at -40 dBm per tone (stretch) | at least -10 dBm | | | -8.11 dBm |
 | IM3 slope, -40 to -35 dBm per tone (own row) | 2.9 to 3.1 | | | 3.05 |
-| IIP3 at -30 dBm per tone (own row, reported) | | | | -8.76 dBm |
+| IIP3 at -30 dBm per tone (own row, reported) | | | | -8.73 dBm |
 | follower's share of the current (reported) | | | | 25.8 % |
 | core area, bounding box (reported) | | | | 8482 um2 |
 | macro area less the inductors, bounding box (own row) | at most 180,000 um2 | | | 167,044 um2 |
@@ -148,9 +148,10 @@ make test
 ```
 
 `.ci/run` installs what it uses, then calls `make test` and `make signoff`. On a clean clone of
-commit ff18e02 it took 2091 s of wall time on this machine (8 cores), with the Debian packages
-already in place, over CI's budget of 20 minutes, and on commit 6f61cda 1236 s (doc/notes/36-tran-bench-time.rst
-and the datasheet's section 11). The longest benches are iip3 at tt (about 11 minutes with the
+commit de0beab it took 923 s of wall time on this machine (8 cores), with the Debian packages
+already in place, against CI's budget of 20 minutes. Two earlier clones went over it (2091 s and
+1236 s, the datasheet's section 11), and the same figures came out of all three but the -30 dBm
+IIP3, whose step was then doubled (-8.76 to -8.73 dBm). The longest benches are iip3 at tt (about 11 minutes with the
 others running), tran (about 9 to 10 minutes a corner) and the model bench (about 5 minutes a
 corner). While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
