@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup gds lef model ctrl test signoff bench margins crossings sensitivity pad-count supply-sweep model-sweeps plots results clean
+.PHONY: all setup gds lef model ctrl test signoff bench margins crossings diff-margins diff-crossings sensitivity pad-count supply-sweep model-sweeps plots results clean
 
 all: gds test signoff
 
@@ -113,6 +113,35 @@ crossings: setup gds
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim design/beilna_design.toml $$bench --corner $$corner \
 	      --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	done
+
+# beilna_diff's headroom at ss_cold and its benches at the same crossings. The
+# balance and supply rows read mismatch samples, so those two run 30 of them.
+# The power row is set at tt and misses at the high-supply crossings, so a
+# missed row is printed and the target goes on, while a run without rows, or
+# with a row not measured, stops it.
+DIFF_BENCHES         := sparam noise startup wakeup
+DIFF_SAMPLED_BENCHES := balance supply
+
+diff-margins: setup
+	signoff sim design/beilna_diff_design.toml margins --corner ss_cold --schematic --out build/diff_margins
+
+define diff_crossing
+	out=build/diff_crossings/$(1).$(2); mkdir -p build/diff_crossings; \
+	signoff sim design/beilna_diff_design.toml $(1) --corner $(2) $(3) --out $$out > $$out.log 2>&1; \
+	grep -q '^row' $$out.log && ! grep -q '^row [^,]*, not measured' $$out.log \
+	  || { cat $$out.log; exit 1; }; \
+	grep '^row' $$out.log
+endef
+
+diff-crossings: setup
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(DIFF_BENCHES); do \
+	    $(call diff_crossing,$$bench,$$corner,); \
+	  done; \
+	  for bench in $(DIFF_SAMPLED_BENCHES); do \
+	    $(call diff_crossing,$$bench,$$corner,--samples 30); \
 	  done; \
 	done
 
