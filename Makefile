@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all setup gds lef model ctrl test signoff bench margins crossings diff-margins diff-crossings sensitivity pad-count supply-sweep model-sweeps plots results clean
+.PHONY: all setup gds lef model ctrl test signoff bench margins crossings diff-margins diff-crossings sensitivity pad-count supply-sweep model-sweeps plots results results-diff clean
 
 all: gds test signoff
 
@@ -207,6 +207,10 @@ RUN ?= make signoff in this checkout
 
 results: setup
 	$(PYTHON) doc/make_results.py build/signoff/beilna/spec/values.csv --run "$(RUN)" --out doc/results.rst
+
+results-diff: setup
+	$(PYTHON) doc/make_results.py build/signoff/beilna_diff/spec/values.csv --config signoff/beilna_diff.toml \
+	  --run "$(RUN)" --out doc/results_diff.rst
 
 plots: setup gds
 	$(PYTHON) doc/plots/plot_layout.py $(GDS) doc/plots/core_layout.png beilna_core

@@ -30,7 +30,8 @@ the steering pair's gate driver and the power-down switch. A Verilog-A
 model of the macro, fitted at each corner, holds to the transistors from
 1.5 to 3 GHz, over supply ripple and drive, and in the off state
 (section 8), and lef/beilna_macro.lef is the macro's abstract for a chip's
-floorplan.
+floorplan. Section 12 describes beilna_diff, a fully differential variant
+built as a schematic.
 
 The block diagram is shown below.
 
@@ -705,8 +706,9 @@ signoff/beilna_macro.toml runs in CI. In the run of section 4 (``.ci/run``
 on a clean clone of commit de0beab, 923 s) all three ended in SIGNOFF PASS: 60 of 60
 items of beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC,
 LVS, extraction, the LEF abstract, the rebuilt LEF and
-macro_supply_rejection of beilna_macro. signoff/pending lists the
-differential variant alone, which is not built yet. An earlier clean clone,
+macro_supply_rejection of beilna_macro. The differential variant of section
+12 has a configuration of its own, signoff/beilna_diff.toml, and
+signoff/pending lists its drawn core, which is not drawn yet. An earlier clean clone,
 of commit ff18e02, took 2091 s, over the 20 minutes that CI is budgeted,
 with the same figures, because the damping-resistor fault
 reran the model bench at every corner on the faulty macro (1029 s) and the
@@ -736,3 +738,117 @@ copies of the project, and each was caught, as listed below.
    * - ibias_switch_left_out
      - the drawn core has no IBIAS switch, so M1 keeps its current with EN low
      - off_current
+   * - diff_cex_not_resized
+     - beilna_diff's N half keeps beilna's 26 um Cex
+     - amplitude_imbalance of signoff/beilna_diff.toml (1.45 to 1.83 dB at
+       tt, checked alone on a patched copy)
+
+12. Differential variant
+========================
+
+beilna_diff is the fully differential variant of beilna for a receiver with
+a balanced mixer. It takes 100 ohm differential in and gives 100 ohm
+differential out into two 50 ohm loads on the die's VSS, in the same band,
+supply and package, with the same gain step, EN and IBIAS. It is a
+schematic (netlists/beilna_diff.spice) with wire loads estimated from
+beilna's extracted macro, and its core is not drawn yet. beilna_ctrl is not
+part of it, so GAIN_HI and EN act directly.
+
+Two mirrored halves of the input stage and the steering pair drive two
+drain tanks and two followers. Each half runs near five sixths of beilna's
+input-device current (M1 95 um), with Cex 21 um and Lg 4.6 nH so that the
+input's real part stays near 50 ohm as g_m falls. Ls_p and Ls_n (1.5 nH
+each) hold all of the differential degeneration, and the LS_RTN pad wire
+carries the common-mode current alone. Ld is two 5 nH halves on VDD_rf with
+Cd and Rdamp across each. The steering pair is drawn at 0.26 um, because
+its split alone sets a half's low gain. beilna's bias_mirror, power_down,
+supply and gain_drv are placed once, unchanged, and both followers'
+reference stacks share one ib1, so the reference's mismatch moves both
+halves alike (doc/notes/37-diff-mismatch-split.rst and
+38-differential-variant.rst).
+
+The block diagram is shown below.
+
+::
+
+    RFIN_P --Cin--Lg--+-- M1p (Cex) --+-- M2ap -- tank P --Cc1-- follower P --Rout--Cout--> RFOUT_P
+                      |               +-- M2bp --> dump          ^
+                 Rg --+             Ls_p                         |
+           bias_mirror                +-- LS_RTN (common mode)   ib1, vcasc
+                 Rg --+             Ls_n                         |
+                      |               +-- M2bn --> dump          v
+    RFIN_N --Cin--Lg--+-- M1n (Cex) --+-- M2an -- tank N --Cc1-- follower N --Rout--Cout--> RFOUT_N
+
+12.1 Ports
+----------
+
+The ports of beilna_diff are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - function
+   * - RFIN_P, RFIN_N
+     - in
+     - 0 V DC, 100 ohm differential
+     - RF input pair, AC-coupled on chip
+   * - RFOUT_P, RFOUT_N
+     - out
+     - 0 V DC, 100 ohm differential
+     - RF output pair, AC-coupled on chip
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+     - analog supply and ground
+   * - LS_RTN
+     - ground
+     - 0 V
+     - common return of Ls_p and Ls_n, on a ground pad of its own
+   * - IBIAS
+     - in
+     - current into the pin
+     - 200 uA reference
+   * - GAIN_HI
+     - in
+     - CMOS, static
+     - 1 selects high gain, 0 low gain
+   * - EN
+     - in
+     - CMOS, static
+     - 1 turns the variant on, 0 turns it off
+
+Every pad reaches the board through the 1 nH, 0.5 ohm bond wire of section
+2.1, with beilna's six VSS wires and one wire each for VDD, LS_RTN, RFIN_P,
+RFIN_N, IBIAS, GAIN_HI and EN (benches/diff/surroundings.spice).
+
+12.2 Results
+------------
+
+The rows are the project's own, in signoff/beilna_diff.toml, at beilna's
+four corners. The balance rows and the supply tone at the differential
+output read 30 fixed-seed mismatch samples at each corner, because
+identical halves give no conversion, no imbalance and no differential
+tone. Scd21 is floored 100 dB below Sdd21 and the imbalance is printed as a
+magnitude. The noise figure is read from .noise against a 100 ohm
+differential source, with the noise of both source resistors referred to
+4 k T0 (100 ohm). The table below gives every row at every corner, from
+``signoff run signoff/beilna_diff.toml`` on commit 62592a8, on the
+schematic in its package (SIGNOFF PASS, the planted fault caught). For a
+mismatch row each cell gives the least and greatest sample and the spread.
+
+.. include:: results_diff.rst
+
+The least margins are Sdd21 13.00 dB at ss_hot (12.43 dB on the samples),
+NF 3.59 dB at ss_hot, a low-gain Sdd11 of -13.6 dB at ff_cold, an amplitude
+imbalance of 0.26 dB and a phase imbalance of 0.73 degrees, 36.1 dB of mode
+conversion, and 11.28 mW at tt. On 100 samples of other seeds
+(``--samples 100 --seed 3``) the worst amplitude imbalance was 0.40 dB and
+the worst phase imbalance 1.04 degrees at tt and ss_cold. At the five
+crossings of section 7 (``make diff-crossings``, commit 2ba2f11) every row
+held but power, which is set at tt and reads 12.50 mW at ff at -20 C and
+1.26 V and 12.16 mW at fs at -20 C and 1.26 V. At ss_cold every stack keeps
+more than 0.1 V over V_dsat with beilna's supply network (``make
+diff-margins``).

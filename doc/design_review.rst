@@ -13,9 +13,8 @@ to 15 from a review of the first circuit and of the plan for the drawn
 core, the model and the logic, and findings 16 to 25 from a review of the
 signed-off macro and of the plan for drawing all of it in its package.
 Findings 19, 21 and 22 belong to the model and power-down work that followed
-the lean macro. Findings 26 to 30 belong
-to the differential variant, which is not built yet, and are kept in the plan
-alone. Findings 31 to 40 came from a review of the drawn macro and of the
+the lean macro. Findings 26 to 30 came from a review of the plan for the
+differential variant, beilna_diff, which is built as a schematic. Findings 31 to 40 came from a review of the drawn macro and of the
 plan for a lean macro, and one (40) from running the iip3 deck at four more
 tone levels.
 
@@ -255,6 +254,60 @@ tone levels.
      - The README and datasheet give each spread with the run and seeds that
        made it, and no wider claim.
      - the README and datasheet
+   * - 26
+     - Each half at two thirds of beilna's current, with M1 and the steering
+       pair scaled and C_T kept, gives Sdd21 10.46 dB at ss_hot, under the
+       11 dB row, because C_T was kept while g_m fell.
+     - high
+     - Each half near five sixths of beilna's current (M1 95 um), Cex 21 um
+       and Lg 4.6 nH so that C_T shrinks with g_m. beilna's supply and Rf are
+       kept, because every stack holds 0.1 V at ss_cold with 62.7 mV of drop.
+     - rows sdd21, nf and power of signoff/beilna_diff.toml at every corner
+       (13.00 dB, 3.59 dB at ss_hot, 11.28 mW at tt); make diff-margins;
+       doc/notes/38-differential-variant.rst
+   * - 27
+     - A 0.5 dB imbalance row on every sample fails with beilna's spread: an
+       imbalance sigma of 0.32 dB passes all of 30 samples in about 3 percent
+       of runs.
+     - high
+     - The two followers' reference stacks share one ib1, so only Mbuf1
+       against Mbuf1 unbalances them, and the steering pair is drawn at
+       0.26 um, which halved the low-gain imbalance. The variance of one half
+       is split instance by instance with mm_ok.
+     - rows amplitude_imbalance, phase_imbalance and mode_conversion (both
+       modes) on 30 fixed-seed samples at every corner;
+       doc/notes/37-diff-mismatch-split.rst and
+       doc/notes/38-differential-variant.rst
+   * - 28
+     - The differential current never passes through the LS_RTN wire, so the
+       1 nH that beilna counts as part of Ls is missing in differential
+       mode, and the common-mode input loop resonates near the band.
+     - high
+     - Ls_p and Ls_n hold all of the differential degeneration (1.5 nH, Q
+       10), and the LS_RTN wire carries the common-mode current alone.
+     - rows sdd11, sdd11_lg, k_differential and k_common (both modes) at
+       every corner; the common-mode K is least at 1.95 GHz at tt and
+       1.87 GHz at ss_hot (sparam bench on commit 2ba2f11, schematic)
+   * - 29
+     - Identical halves give Scd21 of exactly zero and no imbalance, and a
+       differential noise figure that counts one source resistor is off by
+       the other's noise.
+     - medium
+     - The balance and supply rows read the mismatch samples, Scd21 is
+       floored 100 dB below Sdd21, the imbalance is printed as a magnitude,
+       and the noise bench refers both source resistors to 4 k T0 (100 ohm).
+     - tests/test_fourport.py (balanced thru, balanced pad, known imbalance
+       in both orders, swapped P and N ports, cut and wrong-port files); row
+       nf_reference on a balanced pair of matched 6 dB pads
+   * - 30
+     - The plan reused beilna's blocks and resized them as well, which cannot
+       both hold, and a listed parent would hide a leaf's later layout.
+     - medium
+     - The differential stage and the follower are files of their own
+       (diff_stage, diff_follower), and beilna's netlists are unchanged.
+       signoff/beilna_diff.toml lists leaf cells alone.
+     - beilna's three configurations rerun unchanged in CI; the cell list of
+       signoff/beilna_diff.toml
    * - 31
      - The macro held 172,330 um2 of MIM, 98.6 percent of the kit's
        recommended total for a whole chip (MIM.gR), while in the package the

@@ -25,6 +25,9 @@ SOURCES = {
 }
 EXTRACTED = "extracted"
 
+# rows whose run simulated every cell from its SPICE netlist
+SCHEMATIC_ROWS = set()
+
 
 def rows_of(config):
     """Every [[spec]] row of a configuration and of the files it includes."""
@@ -48,6 +51,8 @@ def read_values(path):
             except ValueError:
                 raise ValueError(f"{path}: row {record['row']} has value {record['value']!r}")
             values.setdefault(record["row"], []).append((record["where"], value))
+            if record.get("netlist") == "schematic":
+                SCHEMATIC_ROWS.add(record["row"])
     return values
 
 
@@ -71,7 +76,10 @@ def number(value):
 def source_of(row):
     if row["figure"].endswith("area_um2"):
         return "GDS"
-    return SOURCES.get(row["figure"].split(".")[0], EXTRACTED)
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES and row["name"] in SCHEMATIC_ROWS:
+        return "schematic"
+    return SOURCES.get(bench, EXTRACTED)
 
 
 def cells_of(row, entries):

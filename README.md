@@ -312,6 +312,8 @@ beside the device.
 | netlists/beilna.spice | beilna_macro with Lg, Ls and Ld |
 | netlists/beilna_ctrl.spice | the routed beilna_ctrl, typed out by flow/verilog_to_spice.py (generated) |
 | netlists/beilna_top.spice | beilna with beilna_ctrl, used by the tran bench alone |
+| netlists/diff_stage.spice, netlists/diff_follower.spice | beilna_diff's two input halves with their steering pairs, and its follower |
+| netlists/beilna_diff.spice | beilna_diff: its blocks, Cin, Lg, Ls, Ld, Cd, Rdamp, Rout and Cout per half, and estimated wire loads |
 | rtl/beilna_ctrl.sv | GAIN_HI and EN synchronisers and registers, with their reset synchroniser |
 | benches/logic/ | self-checking Icarus bench, reset test and logic_sim.py |
 | flow/ | stock OpenROAD flow configuration, SDC, run_flow.py and verilog_to_spice.py |
@@ -328,15 +330,16 @@ beside the device.
 | layout/lef.py, lef/beilna_macro.lef | the macro's LEF abstract, written from the drawn GDS (generated, committed) |
 | layout/cdl.py, layout/kit_lvs.py | CDL view of a drawn cell and the run of the kit's KLayout LVS deck |
 | benches/*.spice | plain ngspice testbenches around benches/fixture.spice, with the package in surroundings.spice and the board's sources in board.spice |
-| beilna_meas/ | measurement code of the sparam and iip3 benches, the model's fit and its bench (Python, numpy, scipy, scikit-rf) |
-| signoff/ | the locked limits, the three configurations and the pending list |
-| design/beilna_design.toml | margins and crossings, outside the sign-off |
+| benches/diff/ | beilna_diff's testbenches, its fixture and its package |
+| beilna_meas/ | measurement code of the sparam, four-port and iip3 benches, the model's fit and its bench (Python, numpy, scipy, scikit-rf) |
+| signoff/ | the locked limits, the four configurations and the pending list |
+| design/beilna_design.toml, design/beilna_diff_design.toml | margins and crossings of beilna and beilna_diff, outside the sign-off |
 | design/package/ | the package's ground variants of the sensitivity runs |
 | design/supply/ | the supply network sweep of `make supply-sweep` |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/) |
 | doc/ | datasheet, design review, design notes, plots and their scripts |
 
-Five faults are planted by signoff in a copy of the project and must be caught. In
+Six faults are planted by signoff in a copy of the project and must be caught. In
 tests/faults/driver_skips_restoring_inverter.patch the drawn M2b gate driver takes the wrong inverter,
 which the gain_step row catches. In tests/faults/follower_ring_without_ties.patch the follower
 ring is drawn with well ties, which the LU.b row catches. In
@@ -347,4 +350,84 @@ reran the model bench on the faulty macro at every corner for 17 minutes of CI. 
 tests/faults/reset_release_not_synchronised.patch RST_N clears the gain flops directly, which the
 logic bench catches. In tests/faults/ibias_switch_left_out.patch the drawn core has no IBIAS
 switch, so M1 keeps its current with EN low, which the off_current row of the wakeup bench
-catches.
+catches. In tests/faults/diff_cex_not_resized.patch beilna_diff's N half keeps beilna's Cex, so
+the two halves resonate apart, which the amplitude_imbalance row of its balance bench catches
+(1.45 to 1.83 dB at tt on a patched copy, against 0.5 dB).
+
+## 6. beilna_diff, the differential variant
+
+beilna_diff is beilna's fully differential variant for a receiver with a balanced mixer: 100 ohm
+differential in, 100 ohm differential out (two 50 ohm loads on the die's VSS), with the same band,
+supply, package, gain step, EN and IBIAS. Two mirrored halves of the input stage and steering pair
+(netlists/diff_stage.spice) drive two followers (netlists/diff_follower.spice), and beilna's
+bias_mirror, power_down, supply and gain_drv are placed once, unchanged. Each half runs near five
+sixths of beilna's input-device current, with C_T sized with its g_m. Ls_p and Ls_n hold all of
+the differential degeneration, and the LS_RTN wire carries the common-mode current alone. Both
+followers' reference stacks share one ib1, so only the followers' own Mbuf1 devices unbalance the
+output. It is a schematic with estimated wire loads, and its drawn core is not drawn yet
+(signoff/pending). beilna_ctrl is not part of it. netlists/beilna_diff.spice holds the variant
+and benches/diff/ its package and benches (doc/notes/37-diff-mismatch-split.rst and
+38-differential-variant.rst).
+
+```
+ RFIN_P -Cin-Lg-+- M1p (Cex) --+-- M2ap --+-- tank P --Cc1-- follower P --Rout--Cout-- RFOUT_P
+                |              +-- M2bp --> dump                  ^
+           Rg --+            Ls_p                                 |
+       bias_mirror             +-- LS_RTN (one wire, common mode)  ib1, vcasc (shared)
+           Rg --+            Ls_n                                 |
+                |              +-- M2bn --> dump                  v
+ RFIN_N -Cin-Lg-+- M1n (Cex) --+-- M2an --+-- tank N --Cc1-- follower N --Rout--Cout-- RFOUT_N
+   tank P and tank N: 5 nH halves from VDD_rf, each with Cd and Rdamp
+   supply, gain_drv (both M2b gates) and power_down (EN) as in beilna
+```
+
+The ports of beilna_diff are listed below.
+
+| port | direction | level | function |
+|---|---|---|---|
+| RFIN_P, RFIN_N | in | 0 V DC, 100 ohm differential | RF input pair, AC-coupled on chip |
+| RFOUT_P, RFOUT_N | out | 0 V DC, 100 ohm differential | RF output pair, AC-coupled on chip |
+| VDD, VSS | supply | 1.14 to 1.26 V | analog supply and ground |
+| LS_RTN | ground | 0 V | common return of Ls_p and Ls_n, on a ground pad of its own |
+| IBIAS | in | current into the pin | 200 uA reference from the bench |
+| GAIN_HI | in | CMOS, static | 1 selects high gain, 0 low gain |
+| EN | in | CMOS, static | 1 turns the variant on, 0 turns it off |
+
+The table below holds the worst figure over the four corners of each row of
+signoff/beilna_diff.toml, all of them the project's own. Every figure comes from `signoff run
+signoff/beilna_diff.toml` on commit 62592a8, on the schematic in the package of
+benches/diff/surroundings.spice, and the mismatch rows cover 30 samples at each corner on
+signoff's default seeds. doc/results_diff.rst gives every row at every corner.
+
+| row | limit | worst | corner | tt |
+|---|---|---|---|---|
+| Sdd21 at 2.14 GHz, high gain | 11 to 18 dB | 13.00 dB | ss_hot | 14.41 dB |
+| Sdd21 under mismatch, 30 samples | 11 to 18 dB | 12.43 dB (range 12.43 to 15.20 dB) | ss_hot | |
+| gain step | 9 to 15 dB | 11.53 dB | ss_hot | 12.07 dB |
+| gain step under mismatch, 30 samples | 9 to 15 dB | 11.47 dB (range 11.47 to 12.44 dB) | ss_hot | |
+| NF at 2.14 GHz, 100 ohm differential source | at most 4.5 dB | 3.59 dB | ss_hot | 2.79 dB |
+| worst Sdd11 in band, high and low gain | at most -8 dB | -13.6 dB | ff_cold | -18.0 dB |
+| worst Sdd22 in band, high and low gain | at most -10 dB | -12.8 dB | ff_cold | -15.3 dB |
+| least K of the differential two-port, 0.1 to 10 GHz, both modes | above 1 | 213 | ff_cold | 228 |
+| least K of the common-mode two-port, 0.1 to 10 GHz, both modes | above 1 | 185 | ff_cold | 227 |
+| Scd21 below Sdd21 in band, both modes, 30 samples | at least 25 dB | 36.1 dB | tt | |
+| amplitude imbalance in band, both modes, 30 samples | at most 0.5 dB | 0.26 dB | tt | |
+| phase imbalance in band, both modes, 30 samples | at most 3 degrees | 0.73 degrees | ss_hot | |
+| supply tone at the differential output, 30 samples | at least 15 dB | 50.0 dB | ff_cold | |
+| decap peaking | at most 1 dB | 0 dB | every corner | 0 dB |
+| power, both halves | at most 12 mW | | | 11.28 mW |
+| start-up settling | at most 1000 ns | 118 ns | ss_cold | 72 ns |
+| idle output of either side, peak to peak | at most 1 mV | 7.3e-10 mV | ff_cold | 5.1e-10 mV |
+| VDD current with EN low, IBIAS driven | at most 1 uA | 0.030 uA | ss_hot | 0.017 uA |
+| wake-up from EN rising | at most 1000 ns | 217 ns | ss_cold | 167 ns |
+| noise-figure arithmetic on a balanced pair of 6 dB pads | at most 0.02 dB | 1.4e-6 dB | ss_hot | |
+
+Identical halves give no mode conversion, no imbalance and no supply tone at the differential
+output, so those rows read the mismatch samples alone, with Scd21 floored 100 dB below Sdd21. On
+100 samples of other seeds (`--samples 100 --seed 3`, commit 2ba2f11) the worst amplitude
+imbalance was 0.40 dB and the worst phase imbalance 1.04 degrees, at tt and ss_cold. `make
+diff-crossings` runs the variant's benches at the five crossings, where every row held but power,
+which is set at tt and reads 12.50 mW at ff_cold_wcs (1.26 V). `make diff-margins` prints the
+headroom at ss_cold. The sparam bench writes every S_i_j with wrdata, in the port order RFIN_P,
+RFIN_N, RFOUT_P, RFOUT_N, and beilna_meas/fourport.py turns the four-port data into mixed-mode
+parameters with scikit-rf.
