@@ -6,8 +6,11 @@ reference stacks (Mref2 and Mref1) sit in parallel on its one ib1 node. A
 mismatch in either stack therefore moves I_b2 in both followers alike and
 leaves the balance alone. One half's gain is set on its own by M1 against the
 shared M3, by the follower's Mbuf1 and Mbuf2, and by the half's passives. No
-device was enlarged for matching. Mbuf1 and Mbuf2 keep beilna's 100 um in 16
-fingers, and M1 is 95 um in 19 fingers.
+device was enlarged for the high-gain balance. Mbuf1 and Mbuf2 keep beilna's
+100 um in 16 fingers, and M1 is 95 um in 19 fingers. In low gain the split of
+the steering pair sets a half's gain as well, and that pair was later drawn
+at twice its length for the low-gain imbalance, which this split does not
+cover (doc/notes/38-differential-variant.rst, section 2).
 
 The output's imbalance must stay within 0.5 dB and 3 degrees on every one of
 the 30 fixed-seed samples. The imbalance is budgeted at a sigma of 0.17 dB,
