@@ -210,7 +210,7 @@ results: setup
 
 results-diff: setup
 	$(PYTHON) doc/make_results.py build/signoff/beilna_diff/spec/values.csv --config signoff/beilna_diff.toml \
-	  --run "$(RUN)" --out doc/results_diff.rst
+	  --netlist schematic --run "$(RUN)" --out doc/results_diff.rst
 
 plots: setup gds
 	$(PYTHON) doc/plots/plot_layout.py $(GDS) doc/plots/core_layout.png beilna_core

@@ -707,8 +707,12 @@ on a clean clone of commit de0beab, 923 s) all three ended in SIGNOFF PASS: 60 o
 items of beilna, DRC, LVS, extraction and core_step of beilna_core, and DRC,
 LVS, extraction, the LEF abstract, the rebuilt LEF and
 macro_supply_rejection of beilna_macro. The differential variant of section
-12 has a configuration of its own, signoff/beilna_diff.toml, and
-signoff/pending lists its drawn core, which is not drawn yet. An earlier clean clone,
+12 has a configuration of its own, signoff/beilna_diff.toml. A clean clone
+of commit 16e5337, which adds it, took 1047 s against the 25 minutes that
+CI is budgeted with the variant, and ended in SIGNOFF PASS in all four
+configurations, with six planted faults caught and every row of beilna at
+the same figure as in the run of section 4. signoff/pending lists
+beilna_diff's drawn core, which is not drawn yet. An earlier clean clone,
 of commit ff18e02, took 2091 s, over the 20 minutes that CI is budgeted,
 with the same figures, because the damping-resistor fault
 reran the model bench at every corner on the faulty macro (1029 s) and the
@@ -835,8 +839,9 @@ tone. Scd21 is floored 100 dB below Sdd21 and the imbalance is printed as a
 magnitude. The noise figure is read from .noise against a 100 ohm
 differential source, with the noise of both source resistors referred to
 4 k T0 (100 ohm). The table below gives every row at every corner, from
-``signoff run signoff/beilna_diff.toml`` on commit 62592a8, on the
-schematic in its package (SIGNOFF PASS, the planted fault caught). For a
+``signoff run signoff/beilna_diff.toml`` in ``.ci/run`` on a clean clone of
+commit 16e5337, on the schematic in its package (SIGNOFF PASS, the planted
+fault caught). For a
 mismatch row each cell gives the least and greatest sample and the spread.
 
 .. include:: results_diff.rst

@@ -131,8 +131,10 @@ are listed below.
 | worst setup slack, slow and fast, 5 % derate (routed) | at least 0 ns | 1.56 ns (slow) |
 | worst hold slack, slow and fast, 5 % derate (routed) | at least 0 ns | 0.144 ns (fast) |
 
-In that run the three configurations end in SIGNOFF PASS, with the five planted faults caught,
-and signoff/pending lists the differential variant alone, which is not built yet. `make plots`
+In that run the three configurations ended in SIGNOFF PASS, with the five planted faults caught.
+The clean-clone run of commit 16e5337 (section 2) ended in SIGNOFF PASS in all four
+configurations, beilna_diff's included, with six planted faults caught, and signoff/pending lists
+beilna_diff's drawn core alone, which is not drawn yet. `make plots`
 draws the S-parameters at tt on the extracted macro in doc/plots/sparam_tt.png, the drawn core in
 doc/plots/core_layout.png and the macro with its inductor keep-outs in doc/plots/macro_layout.png.
 
@@ -153,7 +155,10 @@ already in place, against CI's budget of 20 minutes. Two earlier clones went ove
 1236 s, the datasheet's section 11), and the same figures came out of all three but the -30 dBm
 IIP3, whose step was then doubled (-8.76 to -8.73 dBm). The longest benches are iip3 at tt (about 11 minutes with the
 others running), tran (about 9 to 10 minutes a corner) and the model bench (about 5 minutes a
-corner). While designing,
+corner). A clean clone of commit 16e5337, which adds beilna_diff's configuration (about 50 s
+of its own), took 1047 s against the 25 minutes that CI is budgeted with the variant, while a
+helper's ngspice runs shared the machine, and gave every row of beilna the same figure as
+de0beab's run. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
 `make gds` rebuilds build/gds/beilna_core.gds, build/gds/beilna_macro.gds and the macro's LEF in
 build/lef/, which `make lef` copies to the committed lef/beilna_macro.lef (signoff's rebuilt check
@@ -395,9 +400,9 @@ The ports of beilna_diff are listed below.
 
 The table below holds the worst figure over the four corners of each row of
 signoff/beilna_diff.toml, all of them the project's own. Every figure comes from `signoff run
-signoff/beilna_diff.toml` on commit 62592a8, on the schematic in the package of
-benches/diff/surroundings.spice, and the mismatch rows cover 30 samples at each corner on
-signoff's default seeds. doc/results_diff.rst gives every row at every corner.
+signoff/beilna_diff.toml` in `.ci/run` on a clean clone of commit 16e5337, on the schematic in
+the package of benches/diff/surroundings.spice, and the mismatch rows cover 30 samples at each
+corner on signoff's default seeds. doc/results_diff.rst gives every row at every corner.
 
 | row | limit | worst | corner | tt |
 |---|---|---|---|---|
