@@ -156,8 +156,8 @@ already in place, against CI's budget of 20 minutes. Two earlier clones went ove
 IIP3, whose step was then doubled (-8.76 to -8.73 dBm). The longest benches are iip3 at tt (about 11 minutes with the
 others running), tran (about 9 to 10 minutes a corner) and the model bench (about 5 minutes a
 corner). A clean clone of commit 16e5337, which adds beilna_diff's configuration (about 50 s
-of its own), took 1047 s against the 25 minutes that CI is budgeted with the variant, while a
-helper's ngspice runs shared the machine, and gave every row of beilna the same figure as
+of its own), took 1047 s against the 25 minutes that CI is budgeted with the variant, while two
+other ngspice runs shared the machine, and gave every row of beilna the same figure as
 de0beab's run. While designing,
 `make bench BENCH=sparam CORNER=ss_hot` runs one bench at one corner on the extracted macro, and
 `make gds` rebuilds build/gds/beilna_core.gds, build/gds/beilna_macro.gds and the macro's LEF in
