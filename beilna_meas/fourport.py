@@ -10,8 +10,8 @@ import skrf
 
 from beilna_meas.sparam import (CENTER, STABILITY_HIGH, STABILITY_LOW, check_direction,
                                 check_length, db, least_k, s21_db_at, span, worst_db)
-from beilna_meas.touchstone import (BAND_HIGH, BAND_LOW, NOT_FINITE, NUMBER, REFERENCE_OHMS,
-                                    TouchstoneError, check_grid, check_request)
+from beilna_meas.touchstone import (BAND_HIGH, BAND_LOW, NUMBER, REFERENCE_OHMS, TouchstoneError,
+                                    check_grid, check_request, parse_row)
 
 # Port order of every beilna_diff bench, ports 1 to 4
 PORTS = ("RFIN_P", "RFIN_N", "RFOUT_P", "RFOUT_N")
@@ -114,24 +114,6 @@ def check_header(path, line):
     raise FourPortError(f"{path}: the header holds {len(names)} columns, a four-port file holds {COLUMNS}")
 
 
-def parse_row(path, number, line):
-    tokens = line.split()
-    if len(tokens) != COLUMNS:
-        raise FourPortError(
-            f"{path}: line {number} holds {len(tokens)} numbers, a four-port row holds {COLUMNS}")
-    values = []
-    for token in tokens:
-        if token.lower().lstrip("+-") in NOT_FINITE:
-            raise FourPortError(f"{path}: line {number} holds '{token}', which is not finite")
-        if not NUMBER.fullmatch(token):
-            raise FourPortError(f"{path}: line {number}: '{token}' is not a number")
-        value = float(token)
-        if not math.isfinite(value):
-            raise FourPortError(f"{path}: line {number} holds '{token}', which is not finite")
-        values.append(value)
-    return values
-
-
 def parse_rows(path, text):
     """Return the data rows as an (n, 33) array."""
     lines = text.splitlines()
@@ -141,7 +123,10 @@ def parse_rows(path, text):
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             raise FourPortError(f"{path}: line {number} is blank")
-        rows.append(parse_row(path, number, line))
+        try:
+            rows.append(parse_row(path, number, line, COLUMNS, "four-port"))
+        except TouchstoneError as error:
+            raise FourPortError(str(error)) from None
     if not rows:
         raise FourPortError(f"{path}: holds no data rows")
 

@@ -90,11 +90,11 @@ def parse_option(path, number, body):
     return UNITS[unit]
 
 
-def parse_row(path, number, body):
+def parse_row(path, number, body, columns=COLUMNS, kind="2-port"):
     tokens = body.split()
-    if len(tokens) != COLUMNS:
+    if len(tokens) != columns:
         raise TouchstoneError(
-            f"{path}: line {number} holds {len(tokens)} numbers, a 2-port row holds {COLUMNS}")
+            f"{path}: line {number} holds {len(tokens)} numbers, a {kind} row holds {columns}")
     values = []
     for token in tokens:
         if token.lower().lstrip("+-") in NOT_FINITE:
