@@ -11,7 +11,7 @@ import skrf
 from beilna_meas.sparam import (CENTER, STABILITY_HIGH, STABILITY_LOW, check_direction,
                                 check_length, db, least_k, s21_db_at, span, worst_db)
 from beilna_meas.touchstone import (BAND_HIGH, BAND_LOW, NUMBER, REFERENCE_OHMS, TouchstoneError,
-                                    check_grid, check_request, parse_row)
+                                    check_grid, check_request, parse_row, read_ascii)
 
 # Port order of every beilna_diff bench, ports 1 to 4
 PORTS = ("RFIN_P", "RFIN_N", "RFOUT_P", "RFOUT_N")
@@ -57,7 +57,7 @@ def read_fourport(path, start, stop, points):
     path = Path(path)
     try:
         check_request(start, stop, points)
-        text = read_text(path)
+        text = read_ascii(path)
         rows = parse_rows(path, text)
         check_grid(path, rows[:, 0], start, stop, points)
     except TouchstoneError as error:
@@ -68,18 +68,6 @@ def read_fourport(path, start, stop, points):
 # ---------------------------------------------------------------------------
 # Raw text
 # ---------------------------------------------------------------------------
-
-def read_text(path):
-    if not path.is_file():
-        raise FourPortError(f"{path}: no such file")
-    try:
-        text = path.read_bytes().decode("ascii")
-    except UnicodeDecodeError as error:
-        raise FourPortError(f"{path}: not plain text ({error.reason} at byte {error.start})") from None
-    if not text.strip():
-        raise FourPortError(f"{path}: the file is empty")
-    return text
-
 
 def port_count(names):
     """Ports of a header whose names come in S_i_j pairs, else None."""

@@ -51,6 +51,11 @@ def check_request(start, stop, points):
 def read_text(path):
     if path.suffix.lower() != ".s2p":
         raise TouchstoneError(f"{path}: a 2-port Touchstone file must be named .s2p")
+    return read_ascii(path)
+
+
+def read_ascii(path):
+    """Whole text of a data file that must exist, be ASCII and not be empty."""
     if not path.is_file():
         raise TouchstoneError(f"{path}: no such file")
     try:
