@@ -24,7 +24,8 @@ output to 50 ohm, so the follower runs at a higher loop gain for linearity.
 A bias mirror takes the 200 uA reference from IBIAS. The supply comes
 in through a bond wire and a damped cap_cmim decap, and a second RC section
 feeds the RF load. EN low shorts IBIAS to VSS and turns the analog macro
-off, to 0.02 uA at worst, and EN high wakes it within 160 ns (section 9.1).
+off, to 0.02 uA at the sign-off corners and about 0.6 uA with fast devices
+at 85 C, and EN high wakes it within 160 ns (section 9.1).
 beilna_ctrl synchronises GAIN_HI and EN to the baseband clock and drives
 the steering pair's gate driver and the power-down switch. A Verilog-A
 model of the macro, fitted at each corner, holds to the transistors from
